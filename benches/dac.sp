@@ -1,0 +1,32 @@
+dac: offset DAC half-ranges about mid-scale, codes through kit buffers and level shifters
+.include cells/ptat_bias.spice
+.include cells/gilbert_core.spice
+.include cells/lo_buffer.spice
+.include cells/rf_input.spice
+.include cells/if_clamp.spice
+.include cells/offset_dac.spice
+.include cells/level_up.spice
+
+.include benches/trim_fixture.inc
+
+* codes: 32 until 300 ns, 0 until 500 ns, 63 until 700 ns
+vt5 t5_s 0 pwl(0 {vddl} 300n {vddl} 300.1n 0 500n 0 500.1n {vddl})
+vt4 t4_s 0 pwl(0 0 500n 0 500.1n {vddl})
+vt3 t3_s 0 pwl(0 0 500n 0 500.1n {vddl})
+vt2 t2_s 0 pwl(0 0 500n 0 500.1n {vddl})
+vt1 t1_s 0 pwl(0 0 500n 0 500.1n {vddl})
+vt0 t0_s 0 pwl(0 0 500n 0 500.1n {vddl})
+rt5 t5_s t5 50
+rt4 t4_s t4 50
+rt3 t3_s t3 50
+rt2 t2_s t2 50
+rt1 t1_s t1 50
+rt0 t0_s t0 50
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(if_p) v(if_n)
+tran 100p 700n 0 1n
+wrdata dac.dat v(if_p)-v(if_n)
+.endc
+.end

@@ -1,0 +1,18 @@
+* RF input: coupling, 100 ohm differential termination, base bias leg
+.subckt rf_input rf_p rf_n rfb_p rfb_n bias_in vdda vss
+
+* coupling
+xc_p rf_p rfb_p cap_cmim w=50u l=50u ; 3.7 pF, 17 ohm at 2.44 GHz
+xc_n rf_n rfb_n cap_cmim w=50u l=50u
+
+* termination to the bias node
+xrt_p rfb_p rf_bias vss rppd w=4u l=0.75u ; 50 ohm with heads
+xrt_n rfb_n rf_bias vss rppd w=4u l=0.75u
+
+* bias leg: vdda - 0.6 V - Vbe
+xr_leg vdda leg_top vss rppd w=1u l=23u ; 6 kohm, 0.6 V at 100 uA
+xq_leg leg_top leg_top rf_bias vss npn13G2 Nx=1 ; tracks the RF pair's Vbe
+xc_bias rf_bias vss cap_cmim w=25u l=25u ; common-mode decoupling
+xm_ref bias_in bias_in vss vss sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 20 uA reference
+xm_leg rf_bias bias_in vss vss sg13_hv_nmos w=20u l=2u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; 1:5, 100 uA
+.ends rf_input

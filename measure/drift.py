@@ -1,0 +1,116 @@
+"""Trimmed offset drift: search at 27 C, hold the code at -40 C and 85 C.
+
+The search runs in one ngspice session on the core, bias, DAC and level
+shifters with the LO idle, and decides each bit on the sign of the IF
+differential DC itself, so the figure is the drift of the trimmed IF offset
+without the comparator. Writes its deck into $SIGNOFF_DIR and runs it there.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .common import main_guard, report, run_folder
+from .waveform import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPERATURES = {"offset_cold": -40, "offset_hot": 85}
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+RESULT = re.compile(r"^(code|offset_room|offset_cold|offset_hot)\s*=\s*(\S+)", re.MULTILINE)
+
+SETTLE = """\
+  tran 1n 300n
+  meas tran offset avg v(if_p,if_n) from=250n to=295n
+"""
+
+
+def set_code(variable):
+    lines = []
+    for bit in range(6):
+        lines += [f"  let level = (floor(${variable} / {2 ** bit}) - 2 * floor(${variable} / {2 ** (bit + 1)})) * {{vddl}}",
+                  f"  alter vt{bit} dc = $&level"]
+    return "\n".join(lines).replace("{vddl}", "$vddl")
+
+
+def deck(header, netlist, vddl):
+    sources = "\n".join(f"vt{bit} t{bit}_s 0 dc 0\nrt{bit} t{bit}_s t{bit} 50" for bit in range(6))
+    holds = "\n".join(
+        f"option temp = {temp}\n{SETTLE}echo \"{name} = $&offset\"" for name, temp in TEMPERATURES.items())
+    return f"""drift: trim search at 27 C, code held at -40 C and 85 C
+.include {header}
+.include {netlist}
+.include {ROOT}/benches/trim_fixture.inc
+{sources}
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set vddl = {vddl}
+save v(if_p) v(if_n)
+
+* successive approximation on the sign of the IF differential
+set code = 0
+set weight = 32
+while $weight >= 1
+  let trial = $code + $weight
+  set trial = "$&trial"
+{set_code("trial")}
+{SETTLE}  if offset > 0
+    set code = "$trial"
+  end
+  let next = floor($weight / 2)
+  set weight = "$&next"
+  destroy all
+end
+
+* hold the code
+{set_code("code")}
+{SETTLE}echo "code = $code"
+echo "offset_room = $&offset"
+{holds}
+.endc
+.end
+"""
+
+
+def drift(results):
+    """Largest change of the trimmed offset from 27 C, in mV."""
+    missing = {"offset_room", *TEMPERATURES} - results.keys()
+    if missing:
+        raise MeasurementError(f"the search printed no {sorted(missing)[0]}")
+    room = results["offset_room"]
+    return max(abs(results[name] - room) for name in TEMPERATURES) * 1e3
+
+
+def parse(log_text):
+    results = {}
+    for name, value in RESULT.findall(log_text):
+        try:
+            results[name] = float(value)
+        except ValueError as error:
+            raise MeasurementError(f"{name}: unreadable value {value}") from error
+    return results
+
+
+def main():
+    folder = run_folder()
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vddl = float(os.environ["SIGNOFF_VDDL"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"sign-off environment incomplete: {error}") from error
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    init = ["set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / "drift.sp").write_text(deck(header, netlist, vddl))
+    run = subprocess.run(["ngspice", "-b", "drift.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "drift.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "rror" in run.stderr:
+        raise MeasurementError(f"ngspice failed, see {folder / 'drift.log'}")
+    results = parse(run.stdout)
+    report({"drift_mv": drift(results), "trim_code": results.get("code", -1),
+            "offset_room_mv": results["offset_room"] * 1e3})
+
+
+if __name__ == "__main__":
+    main_guard(main)

@@ -1,0 +1,163 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import convert, dac, drift, npn_probes, powerdown, wake
+from measure.common import first_crossing
+from measure.waveform import MeasurementError, mean, read_wrdata, tone
+
+CASES = Path(__file__).parent / "cases"
+VDDL = 1.2
+
+
+def step(time, at, low=0.0, high=VDDL):
+    return np.where(time >= at, high, low)
+
+
+def record_of(time, **columns):
+    return {"time": time, **columns}
+
+
+# waveform
+
+def test_tone_finds_amplitude_and_ignores_the_lo():
+    time = np.arange(0, 400e-9, 2e-12)
+    value = 0.1 * np.sin(2 * np.pi * 20e6 * time) + 0.5 * np.sin(2 * np.pi * 2.42e9 * time)
+    amplitude, _ = tone(time, value, 20e6, 100e-9, 300e-9)
+    assert amplitude == pytest.approx(0.1, rel=1e-3)
+
+
+def test_tone_needs_a_coherent_window():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasurementError):
+        tone(time, np.zeros_like(time), 20e6, 0, 33e-9)
+
+
+def test_mean_of_a_step():
+    time = np.array([0.0, 1.0, 1.0000001, 2.0])
+    value = np.array([0.0, 0.0, 2.0, 2.0])
+    assert mean(time, value, 0.0, 2.0) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_crossing_direction():
+    time = np.linspace(0, 10, 11)
+    value = np.array([0, 0, 1, 1, 1, 0, 0, 1, 1, 0, 0], dtype=float)
+    assert first_crossing(time, value, 0.5) == pytest.approx(1.5)
+    assert first_crossing(time, value, 0.5, rising=False) == pytest.approx(4.5)
+    assert first_crossing(time, value, 0.5, after=3) == pytest.approx(6.5)
+
+
+def test_wrdata_missing_wrong_and_garbled(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "none.dat", ["a"])
+    good = tmp_path / "good.dat"
+    good.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
+    assert read_wrdata(good, ["a", "b"])["b"][1] == 4
+    with pytest.raises(MeasurementError):
+        read_wrdata(good, ["a"])
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / "garbled.dat", ["a", "b"])
+
+
+# convert
+
+def convert_record(if_amplitude, rf_amplitude, ready_at=800e-9):
+    time = np.arange(0, 1151e-9, 2e-12)
+    return record_of(
+        time,
+        vif=if_amplitude * np.sin(2 * np.pi * 20e6 * time),
+        vrf=rf_amplitude * np.sin(2 * np.pi * 2.44e9 * time),
+        ready=step(time, ready_at))
+
+
+def test_conversion_gain_and_function():
+    gain, functional = convert.conversion(convert_record(0.1, 0.02), 950e-9, VDDL)
+    assert gain == pytest.approx(20 * math.log10(5), abs=0.01)
+    assert functional == 1
+
+
+def test_conversion_loss_or_no_ready_is_not_functional():
+    gain, functional = convert.conversion(convert_record(0.01, 0.02), 950e-9, VDDL)
+    assert gain == pytest.approx(-6.02, abs=0.01) and functional == 0
+    _, functional = convert.conversion(convert_record(0.1, 0.02, ready_at=2e-6), 950e-9, VDDL)
+    assert functional == 0
+
+
+# wake
+
+def wake_record(raw, trimmed):
+    time = np.arange(0, 1300e-9, 5e-12)
+    vif = np.where(time < 700e-9, raw, trimmed)
+    return record_of(
+        time, vif=vif, en=step(time, 61e-9), ready=step(time, 861e-9),
+        strobe=step(time, 500e-9) - step(time, 520e-9), idda=np.full_like(time, -7.5e-3))
+
+
+def test_wake_figures():
+    figures = wake.wake_figures(wake_record(raw=-0.020, trimmed=0.0007), VDDL)
+    assert figures["offset_raw_mv"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["offset_mv"] == pytest.approx(0.7, rel=1e-3)
+    assert figures["t_ready_ns"] == pytest.approx(800.0, abs=0.1)
+    assert figures["idda_ma"] == pytest.approx(7.5, rel=1e-3)
+
+
+def test_largest_vce_both_orders_and_missing():
+    probes = ".meas tran vce_a max v(a,b)\n.meas tran vce_b max v(c,d)\n"
+    assert wake.largest_vce("vce_a = 1.2\nvce_b = 1.4\n", probes) == 1.4
+    assert wake.largest_vce("vce_a = 1.4\nvce_b = 1.2\n", probes) == 1.4
+    with pytest.raises(MeasurementError):
+        wake.largest_vce("vce_a = 1.4\n", probes)
+    with pytest.raises(MeasurementError):
+        wake.largest_vce("vce_a = 1.4\nvce_b = 1..2\n", probes)
+
+
+# powerdown and dac
+
+def test_powerdown_current_sums_both_supplies():
+    time = np.arange(0, 900e-9, 10e-12)
+    record = record_of(time, en=step(time, 61e-9) - step(time, 400e-9),
+                       idda=np.full_like(time, -1.2e-6), iddl=np.full_like(time, -0.3e-6))
+    assert powerdown.powerdown_current(record, VDDL) == pytest.approx(1.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("zero,full,expected", [(0.030, -0.025, 25.0), (0.025, -0.030, 25.0)])
+def test_dac_span_takes_the_smaller_half(zero, full, expected):
+    time = np.arange(0, 701e-9, 1e-9)
+    vif = np.select([time < 300e-9, time < 500e-9], [0.0, zero], full)
+    assert dac.span(record_of(time, vif=vif)) == pytest.approx(expected, rel=1e-3)
+
+
+# npn probes
+
+def test_probe_walk_maps_ports_and_inner_nets():
+    cells = npn_probes.parse_cells([(CASES / "two_level.spice").read_text()])
+    found = list(npn_probes.probes(cells, "mixer", ["vdda", "0", "out"]))
+    assert found == [("xdut.xleft.xq1", "vdda", "xdut.xleft.mid"),
+                     ("xdut.xright.xq1", "out", "xdut.xright.mid")]
+
+
+def test_probe_walk_fails_without_the_top():
+    with pytest.raises(MeasurementError):
+        list(npn_probes.probes({}, "mixer", []))
+
+
+# drift
+
+@pytest.mark.parametrize("cold,hot", [(0.004, -0.001), (-0.001, 0.004)])
+def test_drift_takes_the_larger_end(cold, hot):
+    text = f"code = 33\noffset_room = 0.001\noffset_cold = {cold}\noffset_hot = {hot}\n"
+    assert drift.drift(drift.parse(text)) == pytest.approx(3.0, rel=1e-6)
+
+
+def test_drift_missing_or_garbled():
+    with pytest.raises(MeasurementError):
+        drift.drift(drift.parse("offset_room = 0.001\noffset_cold = 0.002\n"))
+    with pytest.raises(MeasurementError):
+        drift.parse("offset_room = 0.0.1\n")
+
+
+def test_drift_deck_sets_each_bit_from_the_code():
+    text = drift.deck("header.spice", "cells.spice", 1.2)
+    assert text.count("alter vt5 dc") == 2 and "floor($trial / 32) - 2 * floor($trial / 64)" in text
