@@ -2,14 +2,14 @@ wake: enable, calibration, offset window, 0 dBm RF burst, power-down
 .include cells/mixer.spice
 .include benches/vce_probes.inc
 
-* supplies
-vdda vdda 0 {vdd}
-vddl vddl 0 {vddl}
+* supplies rise with rst_n held low
+vdda vdda 0 pwl(0 0 40n {vdd})
+vddl vddl 0 pwl(0 0 40n {vddl})
 
 * digital inputs through 50 ohm with 100 ps edges
 vclk clk_s 0 pulse(0 {vddl} 10n 100p 100p 9.9n 20n)
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 30n 0 30.1n {vddl})
+vrst rst_s 0 pwl(0 0 50n 0 50.1n {vddl})
 rrst rst_s rst_n 50
 ven en_s 0 pwl(0 0 61n 0 61.1n {vddl} 1120n {vddl} 1120.1n 0)
 ren en_s en 50
