@@ -59,6 +59,7 @@ ibreak 0 xdut.ncasc dc 0 ac 0
 .options method=gear reltol=1e-4
 
 .control
+set num_threads=1
 save i(vm_tail) i(vsense_q1) i(vsense_q2) v(xdut.loop_break) v(xdut.ncasc) i(vbreak)
 tran 0.5n 2.6u 0 1n uic
 

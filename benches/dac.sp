@@ -26,7 +26,8 @@ rt0 t0_s t0 50
 .control
 set num_threads=1
 save v(if_p) v(if_n)
-tran 100p 700n 0 1n
+* The operating point of the powered circuit does not converge, so the run starts from a dead supply.
+tran 100p 700n 0 1n uic
 wrdata dac.dat v(if_p)-v(if_n)
 .endc
 .end

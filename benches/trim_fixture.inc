@@ -1,10 +1,10 @@
 * Core, bias and DAC with LO and RF idle; trim inputs t0..t5 on vddl
-* supplies
-vdda vdda 0 {vdd}
-vddl vddl 0 {vddl}
+* supplies rise first, enables follow
+vdda vdda 0 pwl(0 0 40n {vdd})
+vddl vddl 0 pwl(0 0 40n {vddl})
 
 * enables high, bleed low
-ven en_s 0 pwl(0 0 10n 0 10.1n {vddl})
+ven en_s 0 pwl(0 0 50n 0 50.1n {vddl})
 ren en_s en 50
 vbleed bleed_s 0 0
 rbleed bleed_s bleed_l 50

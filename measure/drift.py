@@ -1,7 +1,7 @@
 """Trimmed offset drift: search at 27 C, hold the code at -40 C and 85 C.
 
 The search runs in one ngspice session on the core, bias, DAC and level
-shifters with the LO idle, and decides each bit on the sign of the IF
+shifters with the LO held static in each state in turn, and decides each bit on the sign of the IF
 differential DC itself, so the figure is the drift of the trimmed IF offset
 without the comparator. Writes its deck into $SIGNOFF_DIR and runs it there.
 """
@@ -19,9 +19,21 @@ TEMPERATURES = {"offset_cold": -40, "offset_hot": 85}
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 RESULT = re.compile(r"^(code|offset_room|offset_cold|offset_hot)\s*=\s*(\S+)", re.MULTILINE)
 
+# The LO input is held in each of its two states in turn and the IF offset is
+# the mean of the two, as for a square LO. With the LO idle the quad would sit
+# at balance as a linear amplifier of its own mismatch, which the running
+# macro never sees.
 SETTLE = """\
+  alter vlo_static dc = 0.3
   tran 1n 300n
-  meas tran offset avg v(if_p,if_n) from=250n to=295n
+  let vif = v(if_p) - v(if_n)
+  meas tran phase_high avg vif from=250n to=295n
+  set phase_high = "$&phase_high"
+  alter vlo_static dc = -0.3
+  tran 1n 300n
+  let vif = v(if_p) - v(if_n)
+  meas tran phase_low avg vif from=250n to=295n
+  let offset = ($phase_high + phase_low) / 2
 """
 
 
@@ -42,6 +54,7 @@ def deck(header, netlist, vddl):
 .include {netlist}
 .include {ROOT}/benches/trim_fixture.inc
 {sources}
+vlo_static xlo.lo_in_p xlo.lo_in_n dc 0
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
