@@ -31,7 +31,7 @@ xup0 k0 trim0 trim0_b vdda vddl 0 level_up
 * core with LO and RF idle
 xbias en_bias en_bias_b en_tail en_tail_b en_lo en_lo_b bias_tail bias_cml bias_ef bias_rfb
 + bias_lob bias_dac bias_bleed bias_cmp vdda 0 ptat_bias
-xrf rf_p rf_n rfb_p rfb_n bias_rfb vdda 0 rf_input
+xrf rf_p rf_n rfb_p rfb_n bias_rfb en_bias vdda 0 rf_input
 xlo lo_p lo_n lob_p lob_n bias_cml bias_ef bias_lob vdda 0 lo_buffer
 xcore rfb_p rfb_n lob_p lob_n if_p if_n bias_tail vdda 0 gilbert_core
 xclamp if_p if_n 0 if_clamp

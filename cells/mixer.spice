@@ -3,7 +3,7 @@
 + trim0 trim1 trim2 trim3 trim4 trim5
 
 * signal path
-xrf rf_p rf_n rfb_p rfb_n bias_rfb vdda vss rf_input
+xrf rf_p rf_n rfb_p rfb_n bias_rfb en_bias vdda vss rf_input
 xlo lo_p lo_n lob_p lob_n bias_cml bias_ef bias_lob vdda vss lo_buffer
 xcore rfb_p rfb_n lob_p lob_n if_p if_n bias_tail vdda vss gilbert_core
 xclamp if_p if_n vss if_clamp

@@ -1,0 +1,112 @@
+Design review findings
+======================
+
+The plan of the macro went through a design review before any circuit was
+drawn, and a second set of cases came in later from a reading of the plan.
+This page tracks each finding against the circuit as it now stands. Figures
+are from schematic runs with ``signoff sim signoff/mixer.toml BENCH --corner
+CORNER`` unless a row says otherwise. A case marked *not built yet* is on the
+pending list, ``signoff/pending``.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it, and its figure
+   * - 1
+     - Dropping every enable at once lets the quad's Vce peak near 1.6 V at
+       the slow corner while the tail current decays, and the same happens
+       on wake-up if the bleed is released too early.
+     - blocks the Vce row
+     - The sequencer powers down in the reverse order of wake-up (LO buffer
+       off, bleed on, tail off, core and bleed off) on a clock that runs
+       for eight cycles after ``en`` falls. The bleed is released two
+       cycles after the tail has settled.
+     - ``wake``, vce_max_v over the whole run, see the results table in the
+       README. The sequencer bench that checks both orders is not built
+       yet.
+   * - 2
+     - The Vce budget left out the IF swing, and full steering takes the
+       light-side quad to about 1.9 V at the slow corner.
+     - blocks the Vce row
+     - ``if_clamp``, two Nx=10 npn13G2 diodes each way across the IF
+       outputs, with R_L raised to 540 ohm (see the design notes).
+     - ``wake``, 0 dBm burst inside the vce_max_v window.
+   * - 3
+     - A clock-gating cell keeps toggling its own clock inverters, about
+       0.7 uA at 50 MHz and the fast corner.
+     - degrades the power-down margin
+     - The clock passes a kit ``sg13g2_and2_1`` whose other input is
+       ``en`` or the sequencer's ``active`` flag.
+     - ``powerdown`` at fast, clock and LO running, the gate as kit
+       transistors.
+   * - 4
+     - The gain budget left out the npn13G2's own emitter resistance, and an
+       Nx=1 RF pair falls below the gain row at the slow corner.
+     - blocks the gain row at Nx=1
+     - RF pair at Nx=4 with 30 ohm rppd emitter resistors.
+     - ``convert`` gain_db. The extracted core is not drawn yet, so the
+       figure is the schematic's.
+   * - 5
+     - The CPU budget had no margin, and a pulse LO adds four breakpoints
+       per period.
+     - degrades the CI aim
+     - Sinusoidal RF and LO behind 100 ohm. The step limit was raised to
+       20 ps after a comparison run (see the design notes).
+     - The single-thread time of the slow ``convert`` run and the CI wall
+       time, both in the README.
+   * - 6
+     - A sign-comparator search leaves up to a whole code, and the offset
+       budget used too large a load resistance.
+     - degrades the offset margin
+     - No half-code sink. A fixed sink shifts every comparison of the
+       search by the same amount, so it cannot centre the residual (see
+       the design notes). The residual is at most one code plus the
+       comparator's offset, and the DAC span was checked with the 10 kohm
+       load in place.
+     - ``wake`` offset_mv at each corner and in ten mismatch samples,
+       ``dac`` span_mv.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - No.
+     - Case
+     - Status
+     - Resolution
+   * - 1
+     - The clock gate closes as soon as ``en`` falls, before the
+       synchroniser can see it, so the ordered power-down never runs.
+     - fixed
+     - The gate's other input is a registered ``active`` flag, set on the
+       first wake step and cleared on the eighth clock edge after ``en``
+       falls. ``powerdown`` drops ``en`` after a wake and measures the
+       current once the shutdown is over.
+   * - 2
+     - The sequencer has no reset, and with its clock gated off a random
+       power-up state is never cleared.
+     - fixed, reset test not built yet
+     - An active-low ``rst_n`` port clears every sequencer flop
+       asynchronously. Every whole-circuit bench holds it low while the
+       supplies rise. The Icarus test from random flop states is on the
+       pending list.
+   * - 3
+     - At -40 C the clamp needs about 0.88 V, not 0.7 V, and the light-side
+       quad reaches about 1.5 V.
+     - held, fixed another way
+     - The case held. The suggested common resistor above the CML loads
+       raises the quad's Vce instead of lowering it, because the quad
+       emitters follow the bases. R_L was raised to 540 ohm and the clamp
+       widened instead (see the design notes). ``wake`` vce_max_v covers it
+       at every corner.
