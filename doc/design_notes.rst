@@ -17,6 +17,40 @@ rsil temperature coefficient
    so the kit model applies the +3100 ppm/K coefficient. The bias core's own
    figures are in the bias section below.
 
+Bias core
+---------
+
+The figures in this section come from scratch runs of ``ptat_bias`` alone
+with diode-connected loads, except where a sign-off run is named.
+
+Core resistor
+   The four rsil segments read 1109, 1398 and 1650 ohm at -40, 27 and
+   85 C, and the tail output gave 97.4, 100.0 and 101.7 uA at the same
+   temperatures at tt. In ``.noise`` both rppd and rsil gave 4kTR, so the
+   poly resistors make noise in the kit models.
+
+Loop gain probe
+   A Tian probe needs a point where the loop can be broken without moving
+   the operating point. The cascode drain has none, so a 165 ohm rppd link
+   (7 mV at 40 uA) sits in series with it and the bias bench breaks the loop
+   across that link. The loop gain is 0.34 and never reaches 0 dB, so the
+   bench prints 180 degrees, as the row defines it. The sign-off runs of
+   ``bias`` gave started = 1 and pm_deg = 180 at tt, slow and fast.
+
+Start-up
+   The start-up PMOS feeds the NMOS cascode line until the core's own copy
+   lifts its gate. The leak that holds that gate low is two 10 um hv NMOS
+   in series, about 5 uA. The core started in 35 to 38 ns from a dead
+   start in the scratch runs. The planted start-up fault moves the start-up
+   drain to the PMOS gate line, and the bias bench then reads started = 0.
+
+Output clamps
+   A disabled output pin floated, and the consumer's wide mirror leaked
+   through it in power-down. Each output now has an NMOS clamp to vss
+   that is on whenever the output is off. The scratch runs gave 0.12 nA
+   from the core in power-down at tt and 1.8 nA at fast, and a largest npn
+   Vce of 0.86 V in the core.
+
 Signal path
 -----------
 
@@ -42,6 +76,16 @@ RF pair Vce
    Most of that came from the common CML resistor above. Without it the
    pair sits at 0.42 to 0.51 V, which the gain runs show is enough.
 
+Power-down current
+   The first ``powerdown`` run at fast read 6.3 uA, still falling. The RF
+   bias node and its 8 pF of coupling charged towards vdda only through
+   the leg diode, whose current falls as 1/t, so it was still near 2 uA
+   300 ns after the shutdown. A PMOS now pulls that node to vdda while the
+   bias is off. The LO bias node needs no switch, because its 6 kohm leg
+   charges it with a 50 ns time constant, but the bench window now starts
+   20 cycles after ``en`` falls. In the next run the supply current fell to
+   0.26 uA (0.13 uA from each supply) by 880 ns.
+
 Calibration
 -----------
 
@@ -52,8 +96,35 @@ Half-code sink
    residual. We left it out. The residual is at most one code (about 1.6 mV)
    plus the comparator's own offset.
 
+Offset drift bench
+   The drift bench first ran with the LO idle. The quad then sits at
+   balance and amplifies its own mismatch by about 19, so in a ten-sample
+   run the raw offset reached 114 mV and the search ended at code 0 or 63
+   in six samples. The running macro never sees that state. The bench now
+   holds the LO input static in each of its two states in turn and takes
+   the mean, as for a square LO, and the search ended between codes 29 and
+   36 in the same ten samples.
+
 Measurements
 ------------
+
+Differential measure
+   ``meas tran ... v(if_p,if_n)`` fails in a control block when only the
+   two node voltages are saved, and a failed measure keeps its old value.
+   The drift bench builds the difference with ``let`` first.
+
+Operating point of the trim fixture
+   The DAC bench's operating point did not converge with the supplies
+   already up, so the fixture now ramps both supplies from zero over 40 ns
+   and raises the enables at 50 ns.
+
+Step limit
+   The first ``convert`` run at tt did not finish within 15 minutes with a
+   10 ps step limit and reltol at 1e-4. On the first 400 ns of that deck,
+   the step limit at 20 ps with the default reltol took 108 s against
+   246 s, and the IF difference agreed within 2 uV at four times between
+   200 and 400 ns. The whole-circuit benches now use those settings, and
+   the ``convert`` run at tt finished in 10 minutes 19 seconds.
 
 ngspice fft
    ngspice's ``fft`` pads the record to a power of two, so a 200 ns coherent
