@@ -113,6 +113,14 @@ Differential measure
    two node voltages are saved, and a failed measure keeps its old value.
    The drift bench builds the difference with ``let`` first.
 
+Vce probes
+   The first complete ``wake`` runs printed no Vce at all, because a
+   ``.meas`` in a batch run cannot read the two-node form ``v(a,b)``, and
+   the 11-minute runs at tt had to be repeated. The probe generator now
+   gives each npn13G2 a behavioural source whose node carries its Vce, and
+   measures the maximum of that node. A 150 ns cut of the same deck printed
+   every probe before the full runs were restarted.
+
 Operating point of the trim fixture
    The DAC bench's operating point did not converge with the supplies
    already up, so the fixture now ramps both supplies from zero over 40 ns
@@ -124,7 +132,15 @@ Step limit
    the step limit at 20 ps with the default reltol took 108 s against
    246 s, and the IF difference agreed within 2 uV at four times between
    200 and 400 ns. The whole-circuit benches now use those settings, and
-   the ``convert`` run at tt finished in 10 minutes 19 seconds.
+   the ``convert`` run at tt finished in 10 minutes 19 seconds. The KLU
+   solver (``.options klu``) took 131 s on the same 400 ns, slower than
+   the default sparse solver, so it is not used. Most of the time goes
+   into evaluating the PSP MOS models, about 5 ms per time point.
+
+Time-outs under load
+   With a 15-minute limit, the first ``wake`` run at tt and the first
+   ``convert`` run at slow were stopped while nine ngspice processes shared
+   the eight cores. The three whole-circuit benches now have 30 minutes.
 
 ngspice fft
    ngspice's ``fft`` pads the record to a power of two, so a 200 ns coherent
@@ -145,6 +161,18 @@ Missing timescale
    Without a ``timescale`` Icarus uses 1 s units, and the ivlng shim never
    advances time. Every output then stays at 0 with no error. Both SystemVerilog
    files carry ``timescale 1ns / 1ps``.
+
+Unknown check on a function result
+   In Icarus, ``$isunknown`` applied directly to a function call returned
+   true for a fully known value, so the first reset test counted 2816
+   unknowns where there were none. The testbench now copies the outputs
+   into a variable and tests that.
+
+Enum state from the testbench
+   Icarus refuses a cast to a type named through a hierarchical reference
+   and has no ``$cast``, so the testbench could not scramble the state
+   register. The state type now lives in ``cal_sequencer_pkg``, which the
+   testbench casts to.
 
 Vector order and delays
    ivlng maps the first node of a d_cosim vector to the most significant bit

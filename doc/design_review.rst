@@ -92,15 +92,21 @@ Cases from the second reading
      - The gate's other input is a registered ``active`` flag, set on the
        first wake step and cleared on the eighth clock edge after ``en``
        falls. ``powerdown`` drops ``en`` after a wake and measures the
-       current once the shutdown is over.
+       current once the shutdown is over (0.26 uA at fast). The reset
+       testbench models the gate and counts power-downs that leave an
+       enable on twelve cycles after ``en`` falls (our own row
+       shutdown_order, 0).
    * - 2
      - The sequencer has no reset, and with its clock gated off a random
        power-up state is never cleared.
-     - fixed, reset test not built yet
+     - fixed
      - An active-low ``rst_n`` port clears every sequencer flop
        asynchronously. Every whole-circuit bench holds it low while the
-       supplies rise. The Icarus test from random flop states is on the
-       pending list.
+       supplies rise. The ``sequencer`` reset testbench starts 63 of its 64
+       cases from random flop states (the first from unknown ones) with
+       ``en`` low, and counts unknown outputs (logic_reset) and outputs
+       away from idle (our own row reset_state). Both read 0. A planted
+       fault that leaves ``trim`` out of the reset must fail logic_reset.
    * - 3
      - At -40 C the clamp needs about 0.88 V, not 0.7 V, and the light-side
        quad reaches about 1.5 V.

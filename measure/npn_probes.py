@@ -1,4 +1,4 @@
-"""Write one ngspice .meas line per npn13G2 under a bench's macro instance.
+"""Write an ngspice Vce probe and .meas line for each npn13G2 under a bench's macro instance.
 
 The wake bench includes the output, and measure.wake takes the largest of
 the printed values, so every npn13G2 of the macro is covered however the
@@ -65,15 +65,18 @@ def probes(cells, root_cell=ROOT_CELL, root_nets=None, prefix=ROOT_INSTANCE):
 
 
 def meas_lines(cells, root_nets):
-    """.meas lines, and .save lines for their nets so that the deck can save little else."""
-    lines, nets = [], []
+    """A behavioural source, a .save and a .meas for each device's Vce."""
+    sources, saves, measures = [], [], []
     for path, collector, emitter in probes(cells, ROOT_CELL, root_nets):
         name = "vce_" + re.sub(r"\W", "_", path)
-        lines.append(f".meas tran {name} max v({collector},{emitter})")
-        nets += [n for n in (collector, emitter) if n not in nets and n != "0"]
-    if not lines:
+        # .meas cannot read v(a,b) in a batch run, so each Vce gets its own node
+        vce = f"v({collector})" if emitter == "0" else f"v({collector})-v({emitter})"
+        sources.append(f"b{name} {name} 0 v={vce}")
+        saves.append(f".save v({name})")
+        measures.append(f".meas tran {name} max v({name})")
+    if not measures:
         raise MeasurementError("no npn13G2 found")
-    return [f".save v({n})" for n in nets] + lines
+    return sources + saves + measures
 
 
 def main():

@@ -8,7 +8,21 @@
 
 `timescale 1ns / 1ps
 
-module cal_sequencer (
+package cal_sequencer_pkg;
+
+    typedef enum logic [2:0] {
+        IDLE,
+        WAKE,
+        SEARCH,
+        DONE,
+        SHUTDOWN
+    } state_t;
+
+endpackage
+
+module cal_sequencer
+    import cal_sequencer_pkg::*;
+(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
@@ -37,14 +51,6 @@ module cal_sequencer (
     localparam logic [4:0] DOWN_TAIL_OFF = 5'd2;
     localparam logic [4:0] DOWN_BIAS_OFF = 5'd4;
     localparam logic [4:0] DOWN_IDLE = 5'd5;
-
-    typedef enum logic [2:0] {
-        IDLE,
-        WAKE,
-        SEARCH,
-        DONE,
-        SHUTDOWN
-    } state_t;
 
     state_t     state;
     logic [4:0] count;

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import convert, dac, drift, npn_probes, powerdown, wake
+from measure import convert, dac, drift, npn_probes, powerdown, sequencer, wake
 from measure.common import first_crossing
 from measure.waveform import MeasurementError, mean, read_wrdata, tone
 
@@ -161,3 +161,22 @@ def test_drift_missing_or_garbled():
 def test_drift_deck_sets_each_bit_from_the_code():
     text = drift.deck("header.spice", "cells.spice", 1.2)
     assert text.count("alter vt5 dc") == 2 and "floor($trial / 32) - 2 * floor($trial / 64)" in text
+
+
+# sequencer reset test
+
+def test_reset_log_figures():
+    log = (CASES / "reset_test.log").read_text()
+    log = log.replace("reset_errors = 0", "reset_errors = 3")
+    figures = sequencer.parse(log)
+    assert figures == {"unknowns": 0, "reset_errors": 3, "wake_errors": 0, "shutdown_errors": 0}
+
+
+def test_reset_log_unfinished_missing_or_garbled():
+    log = (CASES / "reset_test.log").read_text()
+    with pytest.raises(MeasurementError, match="did not finish"):
+        sequencer.parse(log.replace("reset test finished", "reset test stopped"))
+    with pytest.raises(MeasurementError, match="printed no unknowns"):
+        sequencer.parse(log.replace("unknowns = 0\n", ""))
+    with pytest.raises(MeasurementError, match="unreadable"):
+        sequencer.parse(log.replace("unknowns = 0", "unknowns = x"))
