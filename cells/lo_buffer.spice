@@ -10,10 +10,12 @@ xrt_p lo_in_p lo_bias vss rppd w=4u l=0.75u ; 50 ohm with heads
 xrt_n lo_in_n lo_bias vss rppd w=4u l=0.75u
 
 * LO bias: 0.3 V below vdda
-xr_leg vdda lo_bias vss rppd w=1u l=23u ; 6 kohm at 50 uA
+* The leg must charge the coupling caps within a fast supply ramp. With 6 kohm the bases
+* lagged vdda by over a volt, the LO pumped the tail node, and the CML pair saw 2.7 V.
+xr_leg vdda lo_bias vss rppd w=4u l=9.2u ; 600 ohm at 0.5 mA, 5 ns with 8 pF
 xc_bias lo_bias vss cap_cmim w=25u l=25u ; common-mode decoupling
 xm_leg_ref leg_bias leg_bias vss vss sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 20 uA reference
-xm_leg lo_bias leg_bias vss vss sg13_hv_nmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u ; 1:2.5, 50 uA
+xm_leg lo_bias leg_bias vss vss sg13_hv_nmos w=100u l=2u ng=50 as=20.4p ad=20p ps=141u pd=140u ; 1:25, 0.5 mA
 
 * CML pair
 xrc_p vdda cml_p vss rppd w=2u l=2.8u ; 400 ohm, 0.26 V swing

@@ -81,10 +81,24 @@ Power-down current
    bias node and its 8 pF of coupling charged towards vdda only through
    the leg diode, whose current falls as 1/t, so it was still near 2 uA
    300 ns after the shutdown. A PMOS now pulls that node to vdda while the
-   bias is off. The LO bias node needs no switch, because its 6 kohm leg
-   charges it with a 50 ns time constant, but the bench window now starts
-   20 cycles after ``en`` falls. In the next run the supply current fell to
-   0.26 uA (0.13 uA from each supply) by 880 ns.
+   bias is off. The LO bias node needed no switch, because its leg
+   resistor charges it to vdda, but the bench window now starts 20 cycles
+   after ``en`` falls. In the next run the supply current fell to 0.26 uA
+   (0.13 uA from each supply) by 880 ns.
+
+CML pair Vce during the supply ramp
+   The first complete ``wake`` runs read 2.75 V on the CML pair at tt, 40 ns
+   into the 40 ns supply ramp. The LO bias leg (6 kohm) charged the bases
+   and their 8 pF of coupling with a 50 ns time constant, so the bases lagged
+   vdda by over a volt while the collectors followed it through the loads.
+   The running LO then forward biased the pair on its peaks and held the
+   tail node low. A PMOS switch from vdda on the bias node did not help
+   enough (1.95 V at tt, 2.23 V at slow), because the level shifter output
+   that drives it is undefined until vddl is near 0.8 V. The leg is now
+   600 ohm at 0.5 mA (5 ns), and a 200 ns cut of the ``wake`` deck read
+   1.30 V (tt), 1.49 V (slow) and 1.12 V (fast) as the largest Vce, each on
+   the quad or the RF pair during the ramp. At slow that leaves 11 mV, set
+   by two Vbe at -40 C with the displacement current of a 40 ns ramp.
 
 Calibration
 -----------

@@ -4,9 +4,8 @@ from .common import first_crossing, lo_periods, main_guard, report, run_folder, 
 from .waveform import mean, read_wrdata
 
 COLUMNS = ["en", "idda", "iddl"]
-# The ordered shutdown takes eight cycles. The LO bias node then charges to
-# vdda through its 6 kohm leg with a 50 ns time constant, so the window
-# starts 20 cycles after the fall of en.
+# The ordered shutdown takes eight cycles, and the window starts 20 cycles
+# after the fall of en so that every bias node has settled.
 SETTLE = 20 * 20e-9
 WINDOW = 200e-9
 

@@ -68,8 +68,8 @@ decided, 37 clock cycles after `en` rises.
 Taking `en` low clears `ready` at once and runs the wake steps backwards.
 The clock must keep running for eight cycles after `en` falls, because the
 clock gate stays open on the sequencer's `active` flag until the last
-enable is off. The power-down current settles within about 300 ns after
-that, as the LO bias node charges to vdda.
+enable is off. The power-down current has settled 400 ns after `en`
+falls.
 
 ## Building and testing
 
