@@ -4,9 +4,9 @@ Design review findings
 The plan of the macro went through a design review before any circuit was
 drawn, and a second set of cases came in later from a reading of the plan.
 This page tracks each finding against the circuit as it now stands. Figures
-are from schematic runs with ``signoff sim signoff/mixer.toml BENCH --corner
-CORNER`` unless a row says otherwise. A case marked *not built yet* is on the
-pending list, ``signoff/pending``.
+are from the schematic, in the CI run of ``signoff run signoff/mixer.toml``
+at commit 56f6864, unless a row says otherwise. A case marked *not built
+yet* is on the pending list, ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -29,16 +29,20 @@ Findings of the design review
        off, bleed on, tail off, core and bleed off) on a clock that runs
        for eight cycles after ``en`` falls. The bleed is released two
        cycles after the tail has settled.
-     - ``wake``, vce_max_v over the whole run, see the results table in the
-       README. The sequencer bench that checks both orders is not built
-       yet.
+     - ``wake``, vce_max_v over the whole run: 1.297 V at tt, 1.489 V at
+       slow, 1.187 V at fast. The reset testbench's own rows wake_order and
+       shutdown_order check both orders on the RTL (0 and 0). The
+       self-checking sequencer bench around the model is not built yet.
    * - 2
      - The Vce budget left out the IF swing, and full steering takes the
        light-side quad to about 1.9 V at the slow corner.
      - blocks the Vce row
      - ``if_clamp``, two Nx=10 npn13G2 diodes each way across the IF
        outputs, with R_L raised to 540 ohm (see the design notes).
-     - ``wake``, 0 dBm burst inside the vce_max_v window.
+     - ``wake``, 0 dBm burst inside the vce_max_v window. The largest Vce
+       over the whole run is 1.489 V at slow, on a quad transistor; a cut
+       run of the first 200 ns reached the same 1.49 V during the supply
+       ramp, so the burst is not the worst moment.
    * - 3
      - A clock-gating cell keeps toggling its own clock inverters, about
        0.7 uA at 50 MHz and the fast corner.
@@ -46,22 +50,23 @@ Findings of the design review
      - The clock passes a kit ``sg13g2_and2_1`` whose other input is
        ``en`` or the sequencer's ``active`` flag.
      - ``powerdown`` at fast, clock and LO running, the gate as kit
-       transistors.
+       transistors: 0.24 uA.
    * - 4
      - The gain budget left out the npn13G2's own emitter resistance, and an
        Nx=1 RF pair falls below the gain row at the slow corner.
      - blocks the gain row at Nx=1
      - RF pair at Nx=4 with 30 ohm rppd emitter resistors.
-     - ``convert`` gain_db. The extracted core is not drawn yet, so the
-       figure is the schematic's.
+     - ``convert`` gain_db: 15.18 dB at tt, 15.31 dB at slow, 15.06 dB at
+       fast. The extracted core is not drawn yet, so the figure is the
+       schematic's.
    * - 5
      - The CPU budget had no margin, and a pulse LO adds four breakpoints
        per period.
      - degrades the CI aim
      - Sinusoidal RF and LO behind 100 ohm. The step limit was raised to
        20 ps after a comparison run (see the design notes).
-     - The single-thread time of the slow ``convert`` run and the CI wall
-       time, both in the README.
+     - The slow ``convert`` run took 870 s on one thread in the CI run, with
+       all 8 cores busy; the whole of CI took 1689 s.
    * - 6
      - A sign-comparator search leaves up to a whole code, and the offset
        budget used too large a load resistance.
@@ -71,8 +76,9 @@ Findings of the design review
        the design notes). The residual is at most one code plus the
        comparator's offset, and the DAC span was checked with the 10 kohm
        load in place.
-     - ``wake`` offset_mv at each corner and in ten mismatch samples,
-       ``dac`` span_mv.
+     - ``wake`` offset_mv: 0.79 mV at tt, 0.73 mV at slow, 0.87 mV at
+       fast, and at most 2.95 mV in ten mismatch samples at tt. ``dac``
+       span_mv: 45.11 mV at slow, the smallest.
 
 Cases from the second reading
 -----------------------------
@@ -92,7 +98,7 @@ Cases from the second reading
      - The gate's other input is a registered ``active`` flag, set on the
        first wake step and cleared on the eighth clock edge after ``en``
        falls. ``powerdown`` drops ``en`` after a wake and measures the
-       current once the shutdown is over (0.26 uA at fast). The reset
+       current once the shutdown is over (0.24 uA at fast). The reset
        testbench models the gate and counts power-downs that leave an
        enable on twelve cycles after ``en`` falls (our own row
        shutdown_order, 0).
@@ -115,4 +121,5 @@ Cases from the second reading
        raises the quad's Vce instead of lowering it, because the quad
        emitters follow the bases. R_L was raised to 540 ohm and the clamp
        widened instead (see the design notes). ``wake`` vce_max_v covers it
-       at every corner.
+       at every corner: 1.297 V at tt, 1.489 V at slow (a quad transistor,
+       11 mV below the limit), 1.187 V at fast.

@@ -27,13 +27,40 @@ IF common mode and the quad's collector-emitter voltage, stay within 3 % from
 
 ## Results
 
-Every figure below is from the schematic (ngspice 45, kit models, junction
-areas and estimated wire loads), because the core is not drawn yet. A run
-named `BENCH CORNER` was made with `signoff sim signoff/mixer.toml BENCH
---corner CORNER` on the commit that carries this table. The limits are the
-specification's. A dash means the corner was not run in this session.
+Every transistor figure below is from the schematic (ngspice 45, kit models,
+junction areas and estimated wire loads), because the core is not drawn yet;
+none is from the model or the extracted layout. "CI" is the run of `.ci/run`
+(`signoff run signoff/mixer.toml`) on a clean clone at commit 56f6864 on
+2026-12-25, which ended SIGNOFF OPEN with the pending rows below. The active
+current at slow and fast comes from hand runs of `signoff sim
+signoff/mixer.toml wake --corner CORNER --samples 0` at the same commit; the
+row judges the typical corner only. The limits are the specification's. A
+dash means the row does not ask for that corner.
 
-@@RESULTS@@
+| Row | Limit | tt | slow | fast | From | Run |
+|---|---|---|---|---|---|---|
+| function_typical: wakes, calibrates and converts | at least 1 | 1 | - | - | schematic | CI |
+| function_corners | at least 1 | 1 | 1 | 1 | schematic | CI |
+| gain, RF 2.44 GHz to IF 20 MHz | at least 10 dB | 15.18 dB | 15.31 dB | 15.06 dB | schematic (the row asks for the extracted core) | CI |
+| offset after calibration | at most 8 mV | 0.79 mV | 0.73 mV | 0.87 mV | schematic | CI |
+| offset_mismatch, 10 samples | at most 8 mV | worst 2.95 mV (least 0.15 mV) | - | - | schematic | CI |
+| ready_time | at most 1000 ns | 749.5 ns | 749.6 ns | 749.4 ns | schematic | CI |
+| powerdown_current, after a wake and shutdown | at most 2 uA | - | - | 0.24 uA | schematic | CI |
+| active_current | at most 15 mA | 8.17 mA | 6.89 mA (not judged) | 9.75 mA (not judged) | schematic | CI at tt, `wake` hand runs at slow and fast |
+| vce, largest npn13G2 Vce over the whole wake run | at most 1.5 V | 1.297 V | 1.489 V | 1.187 V | schematic | CI |
+| dac_span | at least 20 mV | 48.34 mV | 45.11 mV | 51.65 mV | schematic | CI |
+| startup of the PTAT core | at least 1 | 1 | 1 | 1 | schematic | CI |
+| stability, bias loop phase margin | at least 60 deg | 180 deg | 180 deg | 180 deg | schematic | CI |
+| logic_reset, unknown outputs of the reset test | at most 0 | 0 | - | - | RTL (Icarus) | CI |
+| iip3 | at least 0 dBm | pending | | | model not built | - |
+| model_gain | at most 0.5 dB | pending | | | model not built | - |
+| logic_bench | at most 0 | pending | | | bench not built | - |
+| logic_slack, logic_violations | at least 0 ns, at most 0 | pending | | | flow not built | - |
+| drift_stretch (stretch), 10 samples | at most 10 mV | worst 0.243 mV (least 0.016 mV) | - | - | schematic | CI |
+| iip3_stretch (stretch) | at least 5 dBm | pending | | | model not built | - |
+| reset_state (own row) | at most 0 | 0 | - | - | RTL (Icarus) | CI |
+| wake_order (own row) | at most 0 | 0 | - | - | RTL (Icarus) | CI |
+| shutdown_order (own row) | at most 0 | 0 | - | - | RTL (Icarus) | CI |
 
 Rows not met or not yet measurable are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -90,7 +117,11 @@ Run the tests, the measurement unit tests and the whole sign-off:
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
-@@TIMES@@
+The slow-corner `convert` run (design review finding 5) took 870 s on one
+thread in that CI run, read from its run folder's file times, while the
+other runs of the same sign-off kept all 8 cores busy; a hand run before the
+last LO buffer change took 874 s. The whole of `.ci/run` took 1689 s of wall
+time on the 8-core machine, 1682 s of it in the `spec` stage.
 
 ## Layout of the repository
 
