@@ -1,24 +1,11 @@
 wake: enable, calibration, offset window, 0 dBm RF burst, power-down
 .include cells/mixer.spice
+.include benches/macro_drive.inc
 .include benches/vce_probes.inc
 
-* supplies rise with rst_n held low
-vdda vdda 0 pwl(0 0 40n {vdd})
-vddl vddl 0 pwl(0 0 40n {vddl})
-
-* digital inputs through 50 ohm with 100 ps edges
-vclk clk_s 0 pulse(0 {vddl} 10n 100p 100p 9.9n 20n)
-rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 50n 0 50.1n {vddl})
-rrst rst_s rst_n 50
+* en through 50 ohm with 100 ps edges
 ven en_s 0 pwl(0 0 61n 0 61.1n {vddl} 1120n {vddl} 1120.1n 0)
 ren en_s en 50
-
-* LO, 0 dBm available from 100 ohm differential
-vlo_p lo_s_p 0 sin(0 0.447 2.42g)
-vlo_n lo_s_n 0 sin(0 -0.447 2.42g)
-rlo_p lo_s_p lo_p 50
-rlo_n lo_s_n lo_n 50
 
 * RF burst, 0 dBm available, 1000 to 1100 ns
 * The second source starts exactly 244 periods later in antiphase, so the sum stops.
@@ -28,11 +15,6 @@ vrf_n rf_a_n 0 sin(0 -0.447 2.44g 1000n)
 vrf_stop_n rf_s_n rf_a_n sin(0 0.447 2.44g 1100n)
 rrf_p rf_s_p rf_p 50
 rrf_n rf_s_n rf_n 50
-
-* IF load
-cl_p if_p 0 1p
-cl_n if_n 0 1p
-rl_d if_p if_n 10k
 
 xdut vdda vddl 0 rf_p rf_n lo_p lo_n if_p if_n clk en rst_n ready trim0 trim1 trim2 trim3 trim4 trim5 mixer
 cready ready 0 10f
