@@ -10,6 +10,9 @@ LO_HZ = 2.42e9
 RF_HZ = 2.44e9
 IF_HZ = 20e6
 
+# the project root, which holds benches/ and rtl/
+ROOT = Path(__file__).resolve().parent.parent
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")

@@ -11,10 +11,9 @@ import re
 import subprocess
 from pathlib import Path
 
-from .common import main_guard, report, run_folder
+from .common import ROOT, main_guard, report, run_folder
 from .waveform import MeasurementError
 
-ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURES = {"offset_cold": -40, "offset_hot": 85}
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 RESULT = re.compile(r"^(code|offset_room|offset_cold|offset_hot)\s*=\s*(\S+)", re.MULTILINE)

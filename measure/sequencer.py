@@ -3,12 +3,10 @@
 import os
 import re
 import subprocess
-from pathlib import Path
 
-from .common import main_guard, report, run_folder
+from .common import ROOT, main_guard, report, run_folder
 from .waveform import MeasurementError
 
-ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/cal_sequencer.sv", "benches/cal_sequencer_reset_tb.sv"]
 FIGURES = ["unknowns", "reset_errors", "wake_errors", "shutdown_errors"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
