@@ -18,6 +18,6 @@ xre_p em_p tail vss rppd w=10u l=0.8u ; about 30 ohm, sets G_m and IIP3 with RE
 xre_n em_n tail vss rppd w=10u l=0.8u
 
 * tail mirror, 1:40 from 100 uA
-xm_ref tail_bias tail_bias vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u ; reference, 2 fingers of 5 um
-xm_tail tail tail_bias vss vss sg13_hv_nmos w=400u l=1u ng=80 as=77.5p ad=76p ps=441u pd=430u ; 80 fingers, 4 mA with 0.3 V left at 3.0 V
+xm_ref tail_bias tail_bias vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u ; reference, 2 fingers of 5 um, one in each tail row
+xm_tail tail tail_bias vss vss sg13_hv_nmos w=400u l=1u ng=80 as=82p ad=76p ps=472.8u pd=430.4u ; 80 fingers, 4 mA with 0.3 V left at 3.0 V
 .ends gilbert_core

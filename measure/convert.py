@@ -14,8 +14,8 @@ SIDE_BINS_HZ = (15e6, 25e6)
 TONE_OVER_SIDES = 10.0
 
 
-def conversion(record, window_start, vddl):
-    """Gain in dB and the functional flag (1 when ready rose and the IF tone is clean)."""
+def conversion_gain(record, window_start):
+    """IF over RF amplitude in dB, one DFT bin each, and the IF amplitude."""
     time = record["time"]
     stop = window_start + WINDOW
     if_amplitude, _ = tone(time, record["vif"], IF_HZ, window_start, stop)
@@ -23,6 +23,14 @@ def conversion(record, window_start, vddl):
     if rf_amplitude <= 0:
         raise MeasurementError("no RF tone at the pins")
     gain_db = 20 * math.log10(if_amplitude / rf_amplitude) if if_amplitude > 0 else -math.inf
+    return gain_db, if_amplitude
+
+
+def conversion(record, window_start, vddl):
+    """Gain in dB and the functional flag (1 when ready rose and the IF tone is clean)."""
+    time = record["time"]
+    stop = window_start + WINDOW
+    gain_db, if_amplitude = conversion_gain(record, window_start)
     sides = max(tone(time, record["vif"], f, window_start, stop)[0] for f in SIDE_BINS_HZ)
     try:
         ready_at = first_crossing(time, record["ready"], vddl / 2)
