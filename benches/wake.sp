@@ -4,6 +4,7 @@ wake: enable, calibration, offset window, 0 dBm RF burst, power-down
 .include benches/vce_probes.inc
 
 * en through 50 ohm with 100 ps edges
+* The Vce phases of measure.wake start and end at these en and burst times.
 ven en_s 0 pwl(0 0 61n 0 61.1n {vddl} 1120n {vddl} 1120.1n 0)
 ren en_s en 50
 

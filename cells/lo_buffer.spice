@@ -31,4 +31,15 @@ xq_ef_n vdda cml_n lob_n vss npn13G2 Nx=2
 xm_ef_ref ef_bias ef_bias vss vss sg13_hv_nmos w=5u l=1u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u ; 50 uA reference
 xm_ef_p lob_p ef_bias vss vss sg13_hv_nmos w=100u l=1u ng=40 as=19.8p ad=19p ps=121u pd=115u ; 1:20, 1 mA
 xm_ef_n lob_n ef_bias vss vss sg13_hv_nmos w=100u l=1u ng=40 as=19.8p ad=19p ps=121u pd=115u
+
+* quad base pull-ups
+* While the followers are off, the pull-ups hold the quad bases near vdda, so a supply ramp
+* puts one Vbe on the quad instead of two. While the bias core runs, the keep-alive sinks
+* drop the bases about 0.5 V below vdda unless the followers pull them lower. That keeps the
+* RF pair near 1 V in the steps where the tail runs with the LO buffer off, and leaves the
+* quad emitters high enough for the IF nodes' jump to vdda when the bleed is released.
+xr_up_p vdda lob_p vss rppd w=1u l=77u ; 20 kohm, 50 uA while running, 0.15 V lag on a 40 ns ramp
+xr_up_n vdda lob_n vss rppd w=1u l=77u
+xm_keep_p lob_p leg_bias vss vss sg13_hv_nmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u ; 1:1.25, 25 uA, 0.5 V across the pull-up
+xm_keep_n lob_n leg_bias vss vss sg13_hv_nmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u
 .ends lo_buffer

@@ -100,6 +100,101 @@ CML pair Vce during the supply ramp
    the quad or the RF pair during the ramp. At slow that leaves 11 mV, set
    by two Vbe at -40 C with the displacement current of a 40 ns ramp.
 
+Supply ramp headroom
+   The first cut left the quad 11 mV under the 1.5 V limit at the slow
+   corner, 39 ns into the supply ramp with ``en`` low. The quad emitters
+   sat two Vbe below vdda (follower and quad, each carrying only the
+   ramp's displacement current) while the IF nodes followed vdda through
+   R_L. A 20 kohm rppd pull-up from vdda to each quad base now holds the
+   bases near vdda while the followers are off, so the ramp sees one Vbe
+   on the quad. Each costs about 50 uA while the LO buffer runs.
+
+RF pair at the cold, high-supply crossing
+   At ss, -40 C and 3.6 V the RF pair read 1.564 V at 33.9 ns. The RF bias
+   node and its 8 pF of coupling charged only through the 6 kohm leg until
+   ``en_bias`` was defined, so the RF pair's emitters stayed near ground
+   while its collectors rose. The leg transistor is now a follower from
+   vdda with its own 100 uA sink, and the bias node follows the ramp about
+   one Vbe down. A diode-connected npn13G2 in its collector keeps its
+   running Vce near 0.6 V, because with the collector at vdda the follower
+   itself would see about 1.5 V at -40 C. The running RF bias level did not
+   move (RF pair Vce in the search 0.550 V before, 0.537 V after, at slow).
+
+Keep-alive sinks on the quad bases
+   With the pull-ups alone, the steps in which the tail runs and the LO
+   buffer is off would lift the RF pair's collectors to about 1.5 V at
+   -40 C (a hand estimate). Two sinks mirrored from the LO bias reference,
+   on whenever the bias core runs, pull the bases about 0.5 V below vdda
+   in those steps. At 100 uA they gave 1.433 V on the quad at slow as the
+   bias turned off (1253.5 ns), because the IF nodes jumped 0.54 V at the
+   bleed release while the quad bases sat a whole Vbe low. At 25 uA the
+   slow shutdown phase reads 1.205 V, and the RF pair 0.96 V in the wake
+   steps and 1.02 V in the shutdown steps.
+
+Drawn core
+----------
+
+The core is drawn by ``layout/gilbert_core.py`` and extracted by Magic
+through ``signoff extract``. The figures in this section come from
+``signoff run signoff/gilbert_core.toml --only drc,lvs,pex,faults`` and
+from ``make layout``.
+
+Off-grid vias
+   The npn13G2 PCell centres its emitter row 7.5 nm off the 5 nm grid, so
+   a via placed midway between two emitters fell off grid and the kit's
+   deck reported V3.a and off-grid errors. Every coordinate the script
+   draws is now snapped to 5 nm.
+
+Via2 at the tail strap ends
+   The Metal2 straps of the tail stopped at the edge of the outer source
+   strips, which left those Via2 columns without enclosure (V2.c1). The
+   Metal2 and Metal3 straps now overhang by 0.2 um.
+
+Tail gate fingers
+   The nmosHV PCell draws each gate finger on its own, with no contact, so
+   an 80-finger device has 80 floating gates. The script draws one shared
+   poly bar with a contact on each finger and a Metal1 gate bus, and joins
+   sources and drains with its own straps.
+
+Tail floorplan
+   A single tail row of 80 fingers was 118 um long and left most of the
+   core empty (8721 um2). The tail is now two mirrored rows of 20 + 1 + 20
+   fingers on a shared gate bar, with one reference finger in the middle of
+   each row, and the core is 67.1 um by 79.2 um (5311 um2).
+
+Merged fingers
+   Magic extracts every MOS finger as a device of its own, so the tail alone
+   would add 80 PSP instances to each whole-circuit run. ``make layout`` runs
+   ``layout/merge_fingers.py`` on Magic's netlist. It turns each finger so
+   that its source is on the bulk net, sums w, ng, areas and perimeters of
+   fingers that share model, nets and length, and keeps every parasitic
+   capacitor. The 92 extracted devices become 12, and the merged netlist
+   carries the same 200.5 fF of wiring capacitance as Magic's.
+
+Extraction path
+   With ``extracted`` set, ``signoff extract`` writes the project's netlist
+   rather than Magic's, and fails while that file does not exist yet. The
+   path therefore comes from the variable ``merged_netlist``, which the
+   ``layout`` target empties for the extraction run.
+
+Fault build
+   The planted layout fault first failed in its build, because ``make
+   layout`` runs the match inside ``signoff extract`` and stops on a
+   mismatch. The fault's build remakes only the GDS, so the mismatch is
+   reported by the LVS check, as it must be.
+
+Our own rule script
+   ``layout/check_rules.py`` first found no space between two wide lines
+   and none in a notch. KLayout's shielding hid the opposite edge, because
+   the edges of the wide parts lie on the metal's own edges. Shielding is
+   off, and an edge pair found from both sides is counted once. The script
+   treats every part of an N+ area (Activ less pSD, nSD:block and NWell)
+   as the thing that must lie within 20 um of a tie, which is stricter than
+   the kit's deck. That deck only flags N+ shapes that do not touch the
+   grown tie area, and on a test layout it missed a 38 um N+ stripe whose
+   far end lay 39 um from its tie. The run of a wide line is counted per
+   polygon edge, so a jog in the facing side can shorten it.
+
 Calibration
 -----------
 

@@ -1,14 +1,15 @@
-"""Write an ngspice Vce probe and .meas line for each npn13G2 under a bench's macro instance.
+"""Write an ngspice Vce probe and one .meas per wake phase for each npn13G2 of the macro.
 
-The wake bench includes the output, and measure.wake takes the largest of
-the printed values, so every npn13G2 of the macro is covered however the
-cells change. Usage: python3 -m measure.npn_probes CELL_FILES... > FILE
+The wake bench includes the output and measure.wake takes the largest of
+the printed values, so every npn13G2 is covered however the cells change.
+Usage: python3 -m measure.npn_probes CELL_FILES... > FILE
 """
 
 import re
 import sys
 
 from .waveform import MeasurementError
+from .wake import PHASES
 
 DEVICE = "npn13g2"
 ROOT_INSTANCE = "xdut"
@@ -64,8 +65,13 @@ def probes(cells, root_cell=ROOT_CELL, root_nets=None, prefix=ROOT_INSTANCE):
             yield from probes(cells, cell, [net(n) for n in nodes], path)
 
 
-def meas_lines(cells, root_nets):
-    """A behavioural source, a .save and a .meas for each device's Vce."""
+def window(start, stop):
+    text = f"from={start * 1e9:g}n"
+    return text if stop is None else f"{text} to={stop * 1e9:g}n"
+
+
+def meas_lines(cells, root_nets, phases=PHASES):
+    """A behavioural source, a .save and a windowed .meas per phase for each device's Vce."""
     sources, saves, measures = [], [], []
     for path, collector, emitter in probes(cells, ROOT_CELL, root_nets):
         name = "vce_" + re.sub(r"\W", "_", path)
@@ -73,7 +79,8 @@ def meas_lines(cells, root_nets):
         vce = f"v({collector})" if emitter == "0" else f"v({collector})-v({emitter})"
         sources.append(f"b{name} {name} 0 v={vce}")
         saves.append(f".save v({name})")
-        measures.append(f".meas tran {name} max v({name})")
+        for phase, (start, stop) in phases.items():
+            measures.append(f".meas tran {phase}_{name} max v({name}) {window(start, stop)}")
     if not measures:
         raise MeasurementError("no npn13G2 found")
     return sources + saves + measures

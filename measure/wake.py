@@ -12,8 +12,19 @@ COLUMNS = ["vif", "en", "ready", "strobe", "idda"]
 OFFSET_SETTLE = 20e-9
 OFFSET_WINDOW = 100e-9
 RAW_WINDOW = 20e-9
-VCE_LINE = re.compile(r"^(vce_\w+)\s*=\s*(\S+)", re.MULTILINE)
-MEAS_LINE = re.compile(r"^\.meas\s+tran\s+(vce_\w+)\s", re.MULTILINE | re.IGNORECASE)
+
+# Vce phases, from the fixed times of the wake deck
+# en rises at 61 ns and the first strobe comes on the clock edge at 450 ns. The burst
+# window runs on to the fall of en at 1120 ns, so that the windows cover the whole run.
+PHASES = {
+    "ramp": (0.0, 61e-9),
+    "wake": (61e-9, 450e-9),
+    "search": (450e-9, 1000e-9),
+    "burst": (1000e-9, 1120e-9),
+    "shutdown": (1120e-9, None),
+}
+MEAS_LINE = re.compile(r"^\.meas\s+tran\s+(\w+)\s+max\s", re.MULTILINE | re.IGNORECASE)
+RESULT_LINE = re.compile(r"^(\w+)[ \t]*=[ \t]*(\S+)(?:[ \t]+at=[ \t]*(\S+))?", re.MULTILINE)
 
 
 def wake_figures(record, vddl):
@@ -39,21 +50,51 @@ def wake_figures(record, vddl):
     }
 
 
-def largest_vce(log_text, probe_text):
-    """Largest of the printed vce_* measures; every probe must have printed."""
-    expected = {name.lower() for name in MEAS_LINE.findall(probe_text)}
+def phase_vce(log_text, probe_text):
+    """Largest Vce of each phase, and the overall peak as (phase, probe, time, value).
+
+    Every measure of the probe file must have printed its value and time.
+    """
+    expected = [name.lower() for name in MEAS_LINE.findall(probe_text)]
     if not expected:
         raise MeasurementError("the probe file lists no vce measure")
+    wanted = set(expected)
     found = {}
-    for name, value in VCE_LINE.findall(log_text):
+    for name, value, at in RESULT_LINE.findall(log_text):
+        name = name.lower()
+        if name not in wanted:
+            continue
         try:
-            found[name.lower()] = float(value)
+            found[name] = (float(value), float(at))
         except ValueError as error:
-            raise MeasurementError(f"{name}: unreadable value {value}") from error
-    missing = sorted(expected - found.keys())
+            raise MeasurementError(f"{name}: unreadable value {value} at {at}") from error
+    missing = [name for name in expected if name not in found]
     if missing:
         raise MeasurementError(f"{len(missing)} vce measures missing, first {missing[0]}")
-    return max(found[name] for name in expected)
+
+    largest = {}
+    peak = None
+    for name in expected:
+        phase, probe = name.split("_", 1)
+        if phase not in PHASES:
+            raise MeasurementError(f"{name}: no phase {phase}")
+        value, at = found[name]
+        largest[phase] = max(largest.get(phase, value), value)
+        if peak is None or value > peak[3]:
+            peak = (phase, probe, at, value)
+    absent = [phase for phase in PHASES if phase not in largest]
+    if absent:
+        raise MeasurementError(f"no vce measure in phase {absent[0]}")
+    return largest, peak
+
+
+def vce_figures(log_text, probe_text):
+    """Per-phase and overall figures, and a line naming the device and time of the peak."""
+    largest, (phase, probe, at, value) = phase_vce(log_text, probe_text)
+    figures = {f"vce_{name}_v": largest[name] for name in PHASES}
+    figures["vce_max_v"] = value
+    device = probe.removeprefix("vce_")
+    return figures, f"vce peak {value:.4g} V on {device} at {at * 1e9:.2f} ns, {phase}"
 
 
 def main():
@@ -64,8 +105,10 @@ def main():
         probe_text = PROBES.read_text()
     except OSError as error:
         raise MeasurementError(str(error)) from error
-    figures["vce_max_v"] = largest_vce(log_text, probe_text)
+    vce, peak = vce_figures(log_text, probe_text)
+    figures.update(vce)
     report(figures)
+    print(peak)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import convert, dac, drift, npn_probes, powerdown, sequencer, wake
+from measure import calibrate, convert, dac, drift, npn_probes, powerdown, sequencer, wake
 from measure.common import first_crossing
 from measure.waveform import MeasurementError, mean, read_wrdata, tone
 
@@ -103,14 +103,75 @@ def test_wake_figures():
     assert figures["idda_ma"] == pytest.approx(7.5, rel=1e-3)
 
 
-def test_largest_vce_both_orders_and_missing():
-    probes = ".meas tran vce_a max v(a,b)\n.meas tran vce_b max v(c,d)\n"
-    assert wake.largest_vce("vce_a = 1.2\nvce_b = 1.4\n", probes) == 1.4
-    assert wake.largest_vce("vce_a = 1.4\nvce_b = 1.2\n", probes) == 1.4
+def write_wrdata(path, record, columns):
+    time = record["time"]
+    path.write_text("".join(
+        " ".join(f"{time[row]:.9e} {record[name][row]:.9e}" for name in columns) + "\n"
+        for row in range(len(time))))
+
+
+def test_calibrate_reads_its_own_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDL", str(VDDL))
     with pytest.raises(MeasurementError):
-        wake.largest_vce("vce_a = 1.4\n", probes)
-    with pytest.raises(MeasurementError):
-        wake.largest_vce("vce_a = 1.4\nvce_b = 1..2\n", probes)
+        calibrate.main()
+    record = wake_record(raw=-0.020, trimmed=-0.0012)
+    record = {name: values[record["time"] < 1000e-9][::20] for name, values in record.items()}
+    write_wrdata(tmp_path / "calibrate.dat", record, wake.COLUMNS)
+    calibrate.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["offset_mv"]) == pytest.approx(1.2, rel=1e-3)
+    assert float(printed["t_ready_ns"]) == pytest.approx(800.0, abs=0.5)
+
+
+def vce_case(values):
+    """Probe file and log for two devices, values[device][phase] as (volts, seconds)."""
+    probes, log = [], []
+    for device, phases in values.items():
+        for phase, (volts, at) in phases.items():
+            name = f"{phase}_vce_{device}"
+            probes.append(f".meas tran {name} max v(vce_{device}) from=0n")
+            log.append(f"{name:20s}=  {volts:e} at=  {at:e}")
+    return "\n".join(log) + "\n", "\n".join(probes) + "\n"
+
+
+def phase_values(peak_phase, peak):
+    phases = {phase: (1.0 + 0.01 * index, 10e-9 + 200e-9 * index)
+              for index, phase in enumerate(wake.PHASES)}
+    phases[peak_phase] = peak
+    return phases
+
+
+@pytest.mark.parametrize("first,second", [("xdut_xq_a", "xdut_xq_b"), ("xdut_xq_b", "xdut_xq_a")])
+def test_phase_vce_known_answer_in_both_orders(first, second):
+    values = {first: phase_values("ramp", (1.2, 38e-9)),
+              second: phase_values("burst", (1.4, 1050e-9))}
+    values["xdut_xq_b"]["ramp"] = (1.3, 39e-9)
+    log, probes = vce_case(values)
+    figures, peak = wake.vce_figures(log, probes)
+    assert figures["vce_ramp_v"] == pytest.approx(1.3)
+    assert figures["vce_burst_v"] == pytest.approx(1.4)
+    assert figures["vce_shutdown_v"] == pytest.approx(1.04)
+    assert figures["vce_max_v"] == pytest.approx(1.4)
+    assert set(figures) == {f"vce_{phase}_v" for phase in wake.PHASES} | {"vce_max_v"}
+    assert peak == f"vce peak 1.4 V on {second} at 1050.00 ns, burst"
+    assert " = " not in peak
+
+
+def test_phase_vce_missing_or_garbled():
+    values = {"xdut_xq_a": phase_values("ramp", (1.2, 38e-9))}
+    log, probes = vce_case(values)
+    with pytest.raises(MeasurementError, match="missing"):
+        wake.vce_figures(log.replace("wake_vce", "other_vce"), probes)
+    with pytest.raises(MeasurementError, match="unreadable"):
+        wake.vce_figures(log.replace("1.200000e+00", "1..2"), probes)
+    with pytest.raises(MeasurementError, match="unreadable"):
+        wake.vce_figures(log.replace("at=  3.800000e-08", ""), probes)
+    with pytest.raises(MeasurementError, match="no vce measure"):
+        wake.vce_figures(log, "")
+    short = "\n".join(line for line in probes.splitlines() if "shutdown" not in line)
+    with pytest.raises(MeasurementError, match="phase shutdown"):
+        wake.vce_figures(log, short)
 
 
 # powerdown and dac
@@ -141,6 +202,16 @@ def test_probe_walk_maps_ports_and_inner_nets():
 def test_probe_walk_fails_without_the_top():
     with pytest.raises(MeasurementError):
         list(npn_probes.probes({}, "mixer", []))
+
+
+def test_probe_lines_measure_every_phase():
+    cells = npn_probes.parse_cells([(CASES / "two_level.spice").read_text()])
+    lines = npn_probes.meas_lines(cells, ["vdda", "0", "out"])
+    measures = [line for line in lines if line.startswith(".meas")]
+    assert len(measures) == 2 * len(wake.PHASES)
+    assert ".meas tran ramp_vce_xdut_xleft_xq1 max v(vce_xdut_xleft_xq1) from=0n to=61n" in measures
+    assert measures[len(wake.PHASES) - 1].endswith("from=1120n")
+    assert "bvce_xdut_xright_xq1 vce_xdut_xright_xq1 0 v=v(out)-v(xdut.xright.mid)" in lines
 
 
 # drift
