@@ -115,6 +115,10 @@ if (tail_op gt 60u) and (tail_op lt 140u)
     end
     let k = k + 1
   end
+
+  * the margin to 0 dB where the margin above reads 180
+  let loop_peak_db = 20*log10(vecmax(gain))
+  print loop_peak_db
 end
 print pm_deg
 .endc
