@@ -1,0 +1,14 @@
+"""Offset and timing figures of the calibrate bench, with the wake bench's measurement."""
+
+from .common import main_guard, report, run_folder, supply
+from .wake import COLUMNS, wake_figures
+from .waveform import read_wrdata
+
+
+def main():
+    record = read_wrdata(run_folder() / "calibrate.dat", COLUMNS)
+    report(wake_figures(record, supply("SIGNOFF_VDDL")))
+
+
+if __name__ == "__main__":
+    main_guard(main)
