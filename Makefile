@@ -7,7 +7,7 @@ CONFIG = signoff/mixer.toml
 COSIM_SOURCES = rtl/cal_sequencer_cosim.sv rtl/cal_sequencer.sv
 CELLS = $(wildcard cells/*.spice)
 
-.PHONY: all rtl probes unit signoff test convert clean
+.PHONY: all rtl probes unit signoff test convert images clean
 
 all: rtl probes
 
@@ -27,14 +27,42 @@ probes:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/gilbert_core.toml
 	signoff run $(CONFIG)
 
 test: all unit signoff
 
 # one bench at the typical corner, while designing
-convert: rtl
+convert: rtl layout
 	signoff sim $(CONFIG) convert --corner tt
+
+# shortest bench of each block at the crossings of the specification's ranges, outside CI
+CROSSING_CORNERS = ss_cold_high,ff_hot_low,ss_passives_bcs,ff_passives_wcs
+CROSSING_BENCHES = bias dac wake powerdown
+CROSSING_JOBS ?= 4
+
+.PHONY: crossings
+crossings: rtl layout
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--samples 0 -j $(CROSSING_JOBS) --out build/crossings/macro
+	signoff sim crossings/core.toml core --corner $(CROSSING_CORNERS) \
+		-j $(CROSSING_JOBS) --out build/crossings/core
+
+# drawn core, its extraction and the merged netlist that signoff simulates
+PYTHON_EXE ?= python3
+
+.PHONY: layout
+layout: build/layout/gilbert_core.gds
+	signoff extract -D merged_netlist= signoff/gilbert_core.toml gilbert_core
+	$(PYTHON_EXE) layout/merge_fingers.py
+
+build/layout/gilbert_core.gds: layout/gilbert_core.py
+	$(PYTHON_EXE) layout/gilbert_core.py
+
+# committed picture of the drawn core, for the datasheet
+images: build/layout/gilbert_core.gds
+	$(PYTHON_EXE) layout/plot_core.py
 
 clean:
 	rm -rf build

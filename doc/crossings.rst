@@ -1,0 +1,109 @@
+Crossings
+=========
+
+The specification's slow corner pairs slow transistors with the lowest supply
+and the cold end, and its fast corner pairs fast transistors with the highest
+supply and the hot end. The crossings pair them the other way round, and set
+the passives against the transistors. Each block's shortest bench runs once
+at every crossing, outside CI::
+
+    make crossings
+
+The target runs ``signoff sim`` on ``crossings/crossings.toml`` for ``bias``,
+``dac``, ``wake`` and ``powerdown`` into ``build/crossings/macro``, and on
+``crossings/core.toml`` for ``core`` into ``build/crossings/core``. Both
+configurations are the project's own with the four corners of
+``crossings/corners.toml`` added, so every row without a corner list of its
+own is judged at the crossings as it is at tt, slow and fast.
+
+Corners
+-------
+
+Here vdd is the analog supply and vddl the latch and logic supply.
+
+================  =====  ==========  =====  ======  =====  ======
+Corner            MOS    res, cap    HBT    Temp    vdd    vddl
+================  =====  ==========  =====  ======  =====  ======
+ss_cold_high      ss     wcs         wcs    -40 C   3.6 V  1.08 V
+ff_hot_low        ff     bcs         bcs    85 C    3.0 V  1.32 V
+ss_passives_bcs   ss     bcs         wcs    -40 C   3.6 V  1.08 V
+ff_passives_wcs   ff     wcs         bcs    85 C    3.0 V  1.32 V
+================  =====  ==========  =====  ======  =====  ======
+
+The reasons for each choice:
+
+- ss_cold_high has the steepest supply ramp (3.6 V in 40 ns) with the largest
+  Vbe. The logic supply stays at its low end, so the level shifters are
+  undefined for most of the ramp and no power-down switch acts.
+- ff_hot_low leaves the least headroom for the tail and the RF pair. The
+  logic supply is the fast corner's, so only the analog supply crosses.
+- ss_passives_bcs puts the largest Vbe over the smallest IF drop (low R_L),
+  which raises the quad's Vce. It is cold at 3.6 V for the same ramp as
+  ss_cold_high, and the HBT model follows the transistors.
+- ff_passives_wcs puts the largest IF drop (high R_L) over the lowest supply,
+  hot, which leaves the least headroom and the lowest gain bandwidth.
+
+Results
+-------
+
+All four crossings meet every row that applies to them. The figures below are
+from one run of ``make crossings``, started at 06:15 UTC on 2026-12-25 on the
+working tree over commit 7d10a13 with the quad base pull-ups and the RF bias
+follower in place. In these runs the Gilbert core is its merged extraction
+(``build/extracted/gilbert_core_merged.spice``, written by ``make layout`` at
+the start of the same run) and every other block is its schematic. ``bias``
+does not contain the core.
+
+=========================  ============  ==========  ===============  ===============
+Figure                     ss_cold_high  ff_hot_low  ss_passives_bcs  ff_passives_wcs
+=========================  ============  ==========  ===============  ===============
+bias.started               1             1           1                1
+bias.pm_deg                180           180         180              180
+dac.span_mv                45.36         51.48       49.29            47.65
+wake.offset_mv             0.736         0.864       0.814            0.781
+wake.t_ready_ns            749.6         749.4       749.6            749.4
+wake.idda_ma               7.27          9.67        9.56             7.39
+wake.vce_ramp_v            1.152         0.827       1.112            0.891
+wake.vce_wake_v            1.252         1.124       1.260            1.100
+wake.vce_search_v          1.215         1.116       1.240            1.090
+wake.vce_burst_v           1.272         1.116       1.242            1.094
+wake.vce_shutdown_v        1.215         1.119       1.240            1.094
+wake.vce_max_v             1.272         1.124       1.260            1.100
+powerdown.idd_ua           0.065         0.240       0.064            0.241
+core.gain_db               15.54         15.09       15.03            15.37
+=========================  ============  ==========  ===============  ===============
+
+The largest Vce of each ``wake`` run was on these devices:
+
+================  ==========================  =========  ========
+Corner            Device                      Time       Phase
+================  ==========================  =========  ========
+ss_cold_high      quad ``xcore.xq_sw3``       1048.4 ns  burst
+ff_hot_low        follower ``xlo.xq_ef_n``    370.3 ns   wake
+ss_passives_bcs   follower ``xlo.xq_ef_p``    367.2 ns   wake
+ff_passives_wcs   follower ``xlo.xq_ef_n``    372.4 ns   wake
+================  ==========================  =========  ========
+
+The follower peaks come when the LO buffer is enabled and its bases settle
+from the keep-alive level to the running level. ``ss_passives_bcs`` draws
+9.56 mA because the rsil core resistor is low there and every bias current
+rises with it. The active-current row judges the typical corner only.
+
+Failures
+--------
+
+Before the fix, ``wake`` at ss_cold_high read a largest Vce of 1.564 V on the
+RF pair at 33.9 ns, during the supply ramp, against the specification's
+1.5 V. The RF bias node and its 8 pF of coupling charged through the 6 kohm
+leg, so the RF pair's bases lagged vdda by more than 2 V and its emitters
+stayed near ground while the quad emitters followed the LO followers up. That
+run used the schematic core and the cells of commit 0e7ab29, with the
+per-phase Vce measurement already in place::
+
+    signoff sim signoff/mixer.toml wake --corner slow --at vdd=3.6 --samples 0
+
+Its other phases read 1.372 V (wake), 1.217 V (search), 1.279 V (burst) and
+1.217 V (shutdown). The fix (pull-ups with keep-alive sinks on the quad
+bases, and a follower in the RF bias leg) is described in the design notes.
+With it, the same crossing read 1.275 V on the schematic core (burst, quad,
+1098.1 ns) and 1.272 V on the extracted core in the table above.
