@@ -1,12 +1,14 @@
 Design notes
 ============
 
-These notes record what went wrong on the way to the first whole-circuit
-runs, with the cause and the fix. Figures come from schematic simulations
-(ngspice, kit models). Runs marked *scratch* were made while sizing a block
-with stand-in bias currents and are not part of the repository. The
-sign-off runs are reproduced with ``signoff sim signoff/mixer.toml BENCH
---corner CORNER``.
+These notes record what went wrong on the way to the whole-circuit runs
+and the drawn core, with the cause and the fix. Figures come from schematic
+simulations (ngspice, kit models), except where an entry names the
+extracted core. Runs marked *scratch* were made while sizing a block with
+stand-in bias currents or on cut decks, and are not part of the repository.
+The sign-off runs are reproduced with ``signoff sim signoff/mixer.toml BENCH
+--corner CORNER``, which now simulates the extracted core once ``make
+layout`` has run, and with ``--schematic`` for the core's schematic.
 
 Kit checks
 ----------
@@ -129,7 +131,9 @@ Keep-alive sinks on the quad bases
    bias turned off (1253.5 ns), because the IF nodes jumped 0.54 V at the
    bleed release while the quad bases sat a whole Vbe low. At 25 uA the
    slow shutdown phase reads 1.205 V, and the RF pair 0.96 V in the wake
-   steps and 1.02 V in the shutdown steps.
+   steps and 1.02 V in the shutdown steps. A scratch cut of the shutdown
+   with 30 fF added on the quad emitters and IF nodes and 20 fF on the RF
+   pair's emitters raised no Vce (largest 1.25 V).
 
 Drawn core
 ----------

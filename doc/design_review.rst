@@ -4,9 +4,10 @@ Design review findings
 The plan of the macro went through a design review before any circuit was
 drawn, and a second set of cases came in later from a reading of the plan.
 This page tracks each finding against the circuit as it now stands. Figures
-are from the schematic, in the CI run of ``signoff run signoff/mixer.toml``
-at commit 56f6864, unless a row says otherwise. A case marked *not built
-yet* is on the pending list, ``signoff/pending``.
+are from the CI run of ``.ci/run`` at commit 08e00e8, in which every
+whole-circuit bench simulates the extracted layout of the Gilbert core
+inside the schematics of the other blocks, unless a row says otherwise. A
+case marked *not built yet* is on the pending list, ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -29,8 +30,9 @@ Findings of the design review
        off, bleed on, tail off, core and bleed off) on a clock that runs
        for eight cycles after ``en`` falls. The bleed is released two
        cycles after the tail has settled.
-     - ``wake``, vce_max_v over the whole run: 1.297 V at tt, 1.489 V at
-       slow, 1.187 V at fast. The reset testbench's own rows wake_order and
+     - ``wake``, vce_max_v over the whole run: 1.175 V at tt, 1.301 V at
+       slow, 1.141 V at fast, with the shutdown phase at 1.162, 1.205 and
+       1.127 V. The reset testbench's own rows wake_order and
        shutdown_order check both orders on the RTL (0 and 0). The
        self-checking sequencer bench around the model is not built yet.
    * - 2
@@ -39,10 +41,9 @@ Findings of the design review
      - blocks the Vce row
      - ``if_clamp``, two Nx=10 npn13G2 diodes each way across the IF
        outputs, with R_L raised to 540 ohm (see the design notes).
-     - ``wake``, 0 dBm burst inside the vce_max_v window. The largest Vce
-       over the whole run is 1.489 V at slow, on a quad transistor; a cut
-       run of the first 200 ns reached the same 1.49 V during the supply
-       ramp, so the burst is not the worst moment.
+     - ``wake``, 0 dBm burst inside the vce_max_v window. The burst phase
+       reads 1.165 V at tt, 1.301 V at slow and 1.125 V at fast; at slow it
+       holds the peak of the whole run, on the quad at 1048 ns.
    * - 3
      - A clock-gating cell keeps toggling its own clock inverters, about
        0.7 uA at 50 MHz and the fast corner.
@@ -50,23 +51,23 @@ Findings of the design review
      - The clock passes a kit ``sg13g2_and2_1`` whose other input is
        ``en`` or the sequencer's ``active`` flag.
      - ``powerdown`` at fast, clock and LO running, the gate as kit
-       transistors: 0.24 uA.
+       transistors: 0.241 uA.
    * - 4
      - The gain budget left out the npn13G2's own emitter resistance, and an
        Nx=1 RF pair falls below the gain row at the slow corner.
      - blocks the gain row at Nx=1
      - RF pair at Nx=4 with 30 ohm rppd emitter resistors.
-     - ``convert`` gain_db: 15.18 dB at tt, 15.31 dB at slow, 15.06 dB at
-       fast. The extracted core is not drawn yet, so the figure is the
-       schematic's.
+     - ``convert`` gain_db on the extracted core: 15.18 dB at tt, 15.31 dB
+       at slow, 15.06 dB at fast. ``core`` gain_db, the drawn core alone
+       with its drive: 15.31, 15.46 and 15.18 dB.
    * - 5
      - The CPU budget had no margin, and a pulse LO adds four breakpoints
        per period.
      - degrades the CI aim
      - Sinusoidal RF and LO behind 100 ohm. The step limit was raised to
        20 ps after a comparison run (see the design notes).
-     - The slow ``convert`` run took 870 s on one thread in the CI run, with
-       all 8 cores busy; the whole of CI took 1689 s.
+     - The slow ``convert`` run took 749 s on one thread in the CI run, with
+       all 8 cores busy; the whole of CI took 1946 s and 159 CPU-minutes.
    * - 6
      - A sign-comparator search leaves up to a whole code, and the offset
        budget used too large a load resistance.
@@ -77,8 +78,8 @@ Findings of the design review
        comparator's offset, and the DAC span was checked with the 10 kohm
        load in place.
      - ``wake`` offset_mv: 0.79 mV at tt, 0.73 mV at slow, 0.87 mV at
-       fast, and at most 2.95 mV in ten mismatch samples at tt. ``dac``
-       span_mv: 45.11 mV at slow, the smallest.
+       fast. ``calibrate`` offset_mv in ten mismatch samples at tt: at most
+       3.54 mV. ``dac`` span_mv: 45.10 mV at slow, the smallest.
 
 Cases from the second reading
 -----------------------------
@@ -121,5 +122,71 @@ Cases from the second reading
        raises the quad's Vce instead of lowering it, because the quad
        emitters follow the bases. R_L was raised to 540 ohm and the clamp
        widened instead (see the design notes). ``wake`` vce_max_v covers it
-       at every corner: 1.297 V at tt, 1.489 V at slow (a quad transistor,
-       11 mV below the limit), 1.187 V at fast.
+       at every corner: 1.175 V at tt, 1.301 V at slow (the quad, in the
+       burst), 1.141 V at fast.
+
+Findings of the review of the drawn core, model and flow plan
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it, and its figure
+   * - 7
+     - A model built from DC block runs misses the RF input network (0.5 to
+       0.75 dB between the pins and the RF pair's bases) and the extracted
+       capacitance on the quad emitters, so model_gain fails, and the pin
+       voltage overstates the available power.
+     - blocks model_gain
+     - The model takes the input network from an AC run of ``rf_input``
+       and the quad-emitter capacitance from the simulated netlist, and
+       refers IIP3 to the source's available power.
+     - Not built yet. The extracted netlist it will read holds 9.6 fF of
+       wiring on each quad emitter node (``make layout``).
+   * - 8
+     - At the slow corner the quad's Vce peaks at 1.489 V in the supply
+       ramp with ``en`` low, and extracted capacitance on the quad emitters
+       would take it past 1.5 V.
+     - blocks the Vce row
+     - 20 kohm pull-ups from vdda to the quad bases, with 25 uA keep-alive
+       sinks that act whenever the bias runs, and a follower in the RF bias
+       leg. The ramp at ss, -40 C and 3.6 V had read 1.564 V on the RF pair
+       with the old leg (see the design notes).
+     - ``wake`` on the extracted core, largest Vce of the supply ramp:
+       0.963 V at tt, 1.113 V at slow, 0.835 V at fast. Over the whole run:
+       1.175, 1.301 and 1.141 V, so the least margin is 199 mV. Our own row
+       vce_cold_high_supply (slow at 3.6 V): 1.272 V. The four crossings
+       read 1.100 to 1.272 V (``make crossings``, see the crossings record).
+   * - 9
+     - A planted fault that shortens the RF pair's emitter resistors in
+       the core's schematic moves nothing once the core is drawn.
+     - the required model fault
+     - The fault goes into a copy of the layout script.
+     - Not built yet; it waits for the model bench.
+   * - 10
+     - A short ``en`` pulse can leave the synchroniser set with the clock
+       gated, and a runt clock pulse can then start a wake that never shuts
+       down.
+     - blocks powerdown_current in that sequence
+     - Clear the synchroniser asynchronously while the clock gate is
+       closed.
+     - Not built yet; it waits for the self-checking sequencer bench.
+   * - 11
+     - Magic extracts the 80-finger tail finger by finger, and a model bench
+       that reruns whole-circuit conversions would push CI to 42 to 53
+       minutes.
+     - degrades the CI aim
+     - ``layout/merge_fingers.py`` merges the parallel fingers of Magic's
+       netlist (92 devices into 12) and keeps all of its capacitance;
+       signoff takes it through the ``extracted`` key. The ten mismatch
+       samples run ``calibrate``, the ``wake`` deck cut after its offset
+       window.
+     - A ``wake`` run at tt took 602 s with the merged extraction and 583 s
+       with the schematic core. A ``calibrate`` sample took 382 to 420 s in
+       CI. The whole of CI took 1946 s and 159 CPU-minutes. The model
+       bench is not built yet.

@@ -12,6 +12,11 @@ resistance cancels most of the PTAT slope. The tail current, and with it the
 IF common mode and the quad's collector-emitter voltage, stay within 3 % from
 -40 to 85 C.
 
+The quad bases hang on 20 kohm pull-ups to vdda and the RF bias leg is a
+follower, so no npn13G2 is left with two Vbe of headroom lost while the
+supplies rise and the level shifters are still undefined. The largest Vce in
+the supply ramp is 1.15 V at the cold corner with a 3.6 V supply.
+
 ```
             vdda 3.0..3.6 V                                        vddl 1.08..1.32 V
                |                                                         |
@@ -27,40 +32,71 @@ IF common mode and the quad's collector-emitter voltage, stay within 3 % from
 
 ## Results
 
-Every transistor figure below is from the schematic (ngspice 45, kit models,
-junction areas and estimated wire loads), because the core is not drawn yet;
-none is from the model or the extracted layout. "CI" is the run of `.ci/run`
-(`signoff run signoff/mixer.toml`) on a clean clone at commit 56f6864 on
-2026-12-25, which ended SIGNOFF OPEN with the pending rows below. The active
-current at slow and fast comes from hand runs of `signoff sim
-signoff/mixer.toml wake --corner CORNER --samples 0` at the same commit; the
-row judges the typical corner only. The limits are the specification's. A
-dash means the row does not ask for that corner.
+Every whole-circuit figure below is from the extracted layout of the
+Gilbert core (Magic's capacitance extraction with the fingers merged) inside
+the schematics of the other blocks, simulated in ngspice 45 with the kit
+models, junction areas and estimated wire loads between the blocks. The
+model is not built yet, so no figure comes from it. "CI" is the run of
+`.ci/run` on a clean clone at commit 08e00e8 on 2026-12-25, with an empty
+HOME. It ended SIGNOFF PASS for `signoff/gilbert_core.toml` and SIGNOFF OPEN
+for `signoff/mixer.toml`, with the pending rows below. signoff's own tables
+say "met on the schematic" for the macro rows, because every block except
+the core has no layout. The active current at slow and fast, and the Vce of
+each phase, are figures of the same `wake` runs that the rows do not judge.
+The limits are the specification's. A dash means the row does not ask for
+that corner.
 
-| Row | Limit | tt | slow | fast | From | Run |
-|---|---|---|---|---|---|---|
-| function_typical: wakes, calibrates and converts | at least 1 | 1 | - | - | schematic | CI |
-| function_corners | at least 1 | 1 | 1 | 1 | schematic | CI |
-| gain, RF 2.44 GHz to IF 20 MHz | at least 10 dB | 15.18 dB | 15.31 dB | 15.06 dB | schematic (the row asks for the extracted core) | CI |
-| offset after calibration | at most 8 mV | 0.79 mV | 0.73 mV | 0.87 mV | schematic | CI |
-| offset_mismatch, 10 samples | at most 8 mV | worst 2.95 mV (least 0.15 mV) | - | - | schematic | CI |
-| ready_time | at most 1000 ns | 749.5 ns | 749.6 ns | 749.4 ns | schematic | CI |
-| powerdown_current, after a wake and shutdown | at most 2 uA | - | - | 0.24 uA | schematic | CI |
-| active_current | at most 15 mA | 8.17 mA | 6.89 mA (not judged) | 9.75 mA (not judged) | schematic | CI at tt, `wake` hand runs at slow and fast |
-| vce, largest npn13G2 Vce over the whole wake run | at most 1.5 V | 1.297 V | 1.489 V | 1.187 V | schematic | CI |
-| dac_span | at least 20 mV | 48.34 mV | 45.11 mV | 51.65 mV | schematic | CI |
-| startup of the PTAT core | at least 1 | 1 | 1 | 1 | schematic | CI |
-| stability, bias loop phase margin | at least 60 deg | 180 deg | 180 deg | 180 deg | schematic | CI |
-| logic_reset, unknown outputs of the reset test | at most 0 | 0 | - | - | RTL (Icarus) | CI |
-| iip3 | at least 0 dBm | pending | | | model not built | - |
-| model_gain | at most 0.5 dB | pending | | | model not built | - |
-| logic_bench | at most 0 | pending | | | bench not built | - |
-| logic_slack, logic_violations | at least 0 ns, at most 0 | pending | | | flow not built | - |
-| drift_stretch (stretch), 10 samples | at most 10 mV | worst 0.243 mV (least 0.016 mV) | - | - | schematic | CI |
-| iip3_stretch (stretch) | at least 5 dBm | pending | | | model not built | - |
-| reset_state (own row) | at most 0 | 0 | - | - | RTL (Icarus) | CI |
-| wake_order (own row) | at most 0 | 0 | - | - | RTL (Icarus) | CI |
-| shutdown_order (own row) | at most 0 | 0 | - | - | RTL (Icarus) | CI |
+| Row | Limit | tt | slow | fast | From |
+|---|---|---|---|---|---|
+| function_typical: wakes, calibrates and converts | at least 1 | 1 | - | - | extracted core |
+| function_corners | at least 1 | 1 | 1 | 1 | extracted core |
+| gain, RF 2.44 GHz to IF 20 MHz, whole circuit | at least 10 dB | 15.18 dB | 15.31 dB | 15.06 dB | extracted core |
+| core_gain, the core with its RF input, LO buffer and bias | at least 10 dB | 15.31 dB | 15.46 dB | 15.18 dB | extracted core |
+| offset after calibration | at most 8 mV | 0.79 mV | 0.73 mV | 0.87 mV | extracted core |
+| offset_mismatch, 10 samples of `calibrate` | at most 8 mV | worst 3.54 mV (least 0.10 mV) | - | - | extracted core |
+| ready_time | at most 1000 ns | 749.5 ns | 749.6 ns | 749.4 ns | extracted core |
+| powerdown_current, after a wake and shutdown | at most 2 uA | - | - | 0.24 uA | extracted core |
+| active_current | at most 15 mA | 8.33 mA | 7.02 mA (not judged) | 9.93 mA (not judged) | extracted core |
+| vce, largest npn13G2 Vce over the whole wake run | at most 1.5 V | 1.175 V | 1.301 V | 1.141 V | extracted core |
+| dac_span | at least 20 mV | 48.33 mV | 45.10 mV | 51.64 mV | extracted core |
+| startup of the PTAT core | at least 1 | 1 | 1 | 1 | schematic |
+| stability, bias loop phase margin | at least 60 deg | 180 deg | 180 deg | 180 deg | schematic |
+| logic_reset, unknown outputs of the reset test | at most 0 | 0 | - | - | RTL (Icarus) |
+| iip3 | at least 0 dBm | pending | | | model not built |
+| model_gain | at most 0.5 dB | pending | | | model not built |
+| logic_bench | at most 0 | pending | | | bench not built |
+| logic_slack, logic_violations | at least 0 ns, at most 0 | pending | | | flow not built |
+| drift_stretch (stretch), 10 samples | at most 10 mV | worst 0.47 mV (least 0.04 mV) | - | - | extracted core |
+| iip3_stretch (stretch) | at least 5 dBm | pending | | | model not built |
+| vce_cold_high_supply (own row), slow at 3.6 V | at most 1.5 V | - | 1.272 V | - | extracted core |
+| latchup_ties, LU.b by our own script (own row) | at most 0 | 0 | - | - | drawn core |
+| wide_metal_spacing, by our own script (own row) | at most 0 | 0 | - | - | drawn core |
+| reset_state (own row) | at most 0 | 0 | - | - | RTL (Icarus) |
+| wake_order (own row) | at most 0 | 0 | - | - | RTL (Icarus) |
+| shutdown_order (own row) | at most 0 | 0 | - | - | RTL (Icarus) |
+
+The drawn core is 67.1 um by 79.2 um (5311 um2), has no DRC error in the
+kit's deck, matches its schematic in LVS and carries 200.5 fF of extracted
+wiring capacitance (CI). The planted faults were all caught in CI: the
+swapped quad collectors fail LVS, the start-up drain on the wrong net fails
+startup, and the sequencer trim left out of the reset fails logic_reset.
+
+The largest Vce of each phase of the `wake` run (CI) shows where the margin
+to 1.5 V is smallest:
+
+| Phase | tt | slow | fast | slow at 3.6 V |
+|---|---|---|---|---|
+| supply ramp, `en` low | 0.963 V | 1.113 V | 0.835 V | 1.152 V |
+| wake steps | 1.175 V | 1.215 V | 1.141 V | 1.252 V |
+| search and offset window | 1.162 V | 1.205 V | 1.124 V | 1.215 V |
+| 0 dBm burst | 1.165 V | 1.301 V | 1.125 V | 1.272 V |
+| shutdown | 1.162 V | 1.205 V | 1.127 V | 1.215 V |
+| peak device | LO follower, 369 ns | quad, 1048 ns | LO follower, 368 ns | quad, 1048 ns |
+
+The bias loop gain peaks at -9.3 dB (tt), -9.1 dB (slow) and -9.3 dB (fast)
+in CI, so it never reaches 0 dB and the margin row reads 180 degrees.
+The crossings of the specification's ranges are recorded in
+`doc/crossings.rst`.
 
 Rows not met or not yet measurable are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -101,27 +137,47 @@ falls.
 ## Building and testing
 
 The project needs these tools on the PATH: ngspice, Icarus Verilog
-(`iverilog`, `vvp`), Python 3 with numpy and pytest, GNU make, and
-`signoff`, the sign-off command installed on this machine. The IHP SG13G2
-kit must be under `$PDK_ROOT`. Only a `signoff run` whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the pending list.
+(`iverilog`, `vvp`), Magic, netgen, KLayout, Python 3 with numpy, pytest
+and the `klayout` module, GNU make, and `signoff`, the sign-off command
+installed on this machine. The IHP SG13G2 kit must be under `$PDK_ROOT`,
+and `$PYTHON_EXE` must name a Python that loads the kit's KLayout PCells.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Run the `convert` bench at the typical corner:
+Run the `convert` bench at the typical corner, after building the
+sequencer, the core's GDS and its extraction:
 
     make convert
 
-Run the tests, the measurement unit tests and the whole sign-off:
+Run the tests, the measurement unit tests and the whole sign-off of both
+configurations, `signoff/gilbert_core.toml` (the drawn core alone: DRC, LVS,
+extraction and `core_gain`) and `signoff/mixer.toml` (the macro):
 
     make test
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`.
+CI runs `.ci/run`, which installs what it uses, prints `signoff/pending`
+and calls `make test`. Other targets are `make layout` (GDS, Magic's
+extraction and the merged netlist into `build/`), `make images` (the picture
+of the drawn core in `doc/img/`) and `make crossings` (the block benches at
+the crossings of the specification's ranges, outside CI).
 
-The slow-corner `convert` run (design review finding 5) took 870 s on one
-thread in that CI run, read from its run folder's file times, while the
-other runs of the same sign-off kept all 8 cores busy; a hand run before the
-last LO buffer change took 874 s. The whole of `.ci/run` took 1689 s of wall
-time on the 8-core machine, 1682 s of it in the `spec` stage.
+### Run time
+
+The CI run at 08e00e8 took 1946 s of wall time on the 8-core machine and
+9557 s of user CPU time (159 CPU-minutes, against the budget of 200 that
+lets CI land within 120 minutes on two cores). That is 146 s over the
+30-minute aim. Building and extracting the core and the core's own
+sign-off took about 110 s of it. The rest comes from the `wake` run of our
+own row at the slow corner and 3.6 V, which signoff starts last, 1011 s
+into the macro's sign-off, and which runs for 823 s; every other macro run
+had ended 1177 s into it. The ten `calibrate` samples took 382 to 420 s
+each, against about 570 s for a `wake` run at tt.
+
+The merged-finger extraction costs little. A `wake` run at tt with
+`signoff sim ... --corner tt --samples 0` took 602 s with the extracted
+core and 583 s with its schematic, both on one thread while other runs
+shared the machine. The slow-corner `convert` run (design review finding 5)
+took 749 s in the CI run, read from its run folder's file times.
 
 ## Layout of the repository
 
@@ -131,6 +187,8 @@ time on the 8-core machine, 1682 s of it in the `spec` stage.
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice testbenches |
 | `measure/` | post-processing of the benches, in Python |
-| `signoff/` | the sign-off configuration, the specification's limits and the pending list |
+| `layout/` | the script that draws the Gilbert core, the finger merge of its extraction, our own rule checks and the picture script |
+| `crossings/` | the corners and configurations of `make crossings` |
+| `signoff/` | the sign-off configurations, the specification's limits and the pending list |
 | `tests/` | unit tests of `measure/`, their inputs in `tests/cases/`, and planted faults |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table, the crossings record and the layout picture |
