@@ -166,7 +166,9 @@ the crossings of the specification's ranges, outside CI).
 The CI run at 08e00e8 took 1946 s of wall time on the 8-core machine and
 9557 s of user CPU time (159 CPU-minutes, against the budget of 200 that
 lets CI land within 120 minutes on two cores). That is 146 s over the
-30-minute aim. Building and extracting the core and the core's own
+30-minute aim. A second run at 6a4ea2c, whose changes from 08e00e8 are
+documents and tests only, gave the same figures in 2015 s of wall time and
+10238 s of user time (171 CPU-minutes). Building and extracting the core and the core's own
 sign-off took about 110 s of it. The rest comes from the `wake` run of our
 own row at the slow corner and 3.6 V, which signoff starts last, 1011 s
 into the macro's sign-off, and which runs for 823 s; every other macro run
