@@ -1,4 +1,4 @@
-"""Reset test of the calibration sequencer in Icarus, from unknown and random flop states."""
+"""Reset test and self-checking bench of the calibration sequencer in Icarus."""
 
 import os
 import re
@@ -7,48 +7,76 @@ import subprocess
 from .common import ROOT, main_guard, report, run_folder
 from .waveform import MeasurementError
 
-SOURCES = ["rtl/cal_sequencer.sv", "benches/cal_sequencer_reset_tb.sv"]
-FIGURES = ["unknowns", "reset_errors", "wake_errors", "shutdown_errors"]
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-FINISHED = re.compile(r"^reset test finished, (\d+) cases$", re.MULTILINE)
+RESET_SOURCES = ["rtl/cal_sequencer.sv", "benches/cal_sequencer_reset_tb.sv"]
+BENCH_SOURCES = ["rtl/cal_sequencer.sv", "benches/mixer_offset_model.sv", "benches/cal_sequencer_tb.sv"]
+RESET_FIGURES = ["unknowns", "reset_errors", "wake_errors", "shutdown_errors"]
+BENCH_FIGURES = ["failures"]
+FIGURE = re.compile(r"^(\w+) = (.*)$", re.MULTILINE)
+RESET_FINISHED = re.compile(r"^reset test finished, (\d+) cases$", re.MULTILINE)
+BENCH_FINISHED = re.compile(r"^sequencer bench finished, (\d+) cases, (\d+) checks$", re.MULTILINE)
 
 
-def parse(log_text):
-    """Figures of the testbench log. The log must end its run and print every figure."""
-    if not FINISHED.search(log_text):
-        raise MeasurementError("the reset test did not finish")
+def figures_of(log_text, names, what):
     figures = {}
     for name, value in FIGURE.findall(log_text):
-        if name not in FIGURES:
+        if name not in names:
             continue
+        if name in figures:
+            raise MeasurementError(f"the {what} printed {name} twice")
         try:
-            figures[name] = int(value)
+            figures[name] = int(value.strip())
         except ValueError as error:
             raise MeasurementError(f"{name}: unreadable value {value}") from error
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
-        raise MeasurementError(f"the reset test printed no {missing[0]}")
+        raise MeasurementError(f"the {what} printed no {missing[0]}")
     return figures
 
 
-def main():
-    folder = run_folder()
-    seed = os.environ.get("SIGNOFF_SEED") or "1"
-    binary = folder / "reset_tb.vvp"
+def parse(log_text):
+    """Figures of the reset test's log. The log must end its run and print every figure."""
+    if not RESET_FINISHED.search(log_text):
+        raise MeasurementError("the reset test did not finish")
+    return figures_of(log_text, RESET_FIGURES, "reset test")
 
+
+def parse_bench(log_text):
+    """Figures of the self-checking bench's log, which must finish after at least one check."""
+    finished = BENCH_FINISHED.search(log_text)
+    if not finished:
+        raise MeasurementError("the sequencer bench did not finish")
+    if int(finished.group(1)) == 0 or int(finished.group(2)) == 0:
+        raise MeasurementError("the sequencer bench ran no check")
+    return figures_of(log_text, BENCH_FIGURES, "sequencer bench")
+
+
+def simulate(folder, name, top, sources, seed):
+    """Build and run one testbench. Returns its log."""
+    binary = folder / f"{name}.vvp"
+    log = folder / f"{name}.log"
     build = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-s", "cal_sequencer_reset_tb", "-o", str(binary)]
-        + [str(ROOT / source) for source in SOURCES],
+        ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(binary)]
+        + [str(ROOT / source) for source in sources],
         capture_output=True, text=True)
     if build.returncode != 0:
-        raise MeasurementError(f"iverilog failed: {build.stderr.strip()}")
+        raise MeasurementError(f"iverilog failed on {top}: {build.stderr.strip()}")
 
     run = subprocess.run(["vvp", "-n", str(binary), f"+seed={seed}"], cwd=folder,
                          capture_output=True, text=True)
-    (folder / "reset_tb.log").write_text(run.stdout + run.stderr)
+    log.write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise MeasurementError(f"vvp failed, see {folder / 'reset_tb.log'}")
-    report(parse(run.stdout))
+        raise MeasurementError(f"vvp failed, see {log}")
+    return run.stdout
+
+
+def main():
+    # vvp runs inside the folder, so the binary needs an absolute path
+    folder = run_folder().resolve()
+    seed = os.environ.get("SIGNOFF_SEED") or "1"
+
+    figures = parse(simulate(folder, "reset_tb", "cal_sequencer_reset_tb", RESET_SOURCES, seed))
+    figures.update(parse_bench(simulate(folder, "sequencer_tb", "cal_sequencer_tb", BENCH_SOURCES, seed)))
+    report(figures)
 
 
 if __name__ == "__main__":

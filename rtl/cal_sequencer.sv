@@ -2,9 +2,10 @@
 // rises (bias core, wake bleed, tail, bleed release, LO buffer), then runs a
 // 6-bit successive-approximation search on the offset DAC, MSB first, and raises
 // ready. A falling en clears ready at once and runs the wake steps backwards on
-// the still-running clock, which is gated outside by en or active. Power-down
-// ends with trim at mid-scale and every enable low, so each wake starts from
-// the same state.
+// the still-running clock, which is gated outside by en or active, and ends with
+// trim at mid-scale and every enable low. The en synchroniser is held clear
+// while that gate is closed, so the first clock edges after en opens it, a
+// shortened one included, move only the synchroniser.
 
 `timescale 1ns / 1ps
 
@@ -58,11 +59,20 @@ module cal_sequencer
     logic [1:0] phase;
     logic       en_meta;
     logic       en_sync;
+    logic       ready_meta;
     logic       ready_reg;
+    logic       sync_clear_n;
+    logic       ready_clear_n;
+
+    // The synchroniser's clear is combinational on purpose. It acts only while
+    // the clock gate is closed (en and active low), when no edge can reach the
+    // flops. A glitch where en and active cross just after an edge clears the
+    // synchroniser early, which at worst delays the next wake by a cycle.
+    assign sync_clear_n = rst_n & (en | active);
 
     // en synchroniser
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge sync_clear_n) begin
+        if (!sync_clear_n) begin
             en_meta <= 1'b0;
             en_sync <= 1'b0;
         end else begin
@@ -71,8 +81,23 @@ module cal_sequencer
         end
     end
 
-    // ready is gated with the raw en, so it falls without waiting for the
-    // synchroniser or a clock edge
+    // en low clears ready at once, and ready sets again only on the second
+    // edge after en returns. A short en glitch that the synchroniser caught
+    // would otherwise raise ready for up to two cycles ahead of the power-down
+    // it starts. ready feeds only the pin, so its clear may act between edges.
+    assign ready_clear_n = rst_n & en;
+
+    always_ff @(posedge clk or negedge ready_clear_n) begin
+        if (!ready_clear_n) begin
+            ready_meta <= 1'b0;
+            ready_reg <= 1'b0;
+        end else begin
+            ready_meta <= 1'b1;
+            ready_reg <= ready_meta && en_sync && state == DONE;
+        end
+    end
+
+    // the raw en also gates ready, so it falls without the clear's delay
     assign ready = ready_reg & en;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -86,7 +111,6 @@ module cal_sequencer
             en_tail <= 1'b0;
             en_lo <= 1'b0;
             strobe <= 1'b0;
-            ready_reg <= 1'b0;
             active <= 1'b0;
             trim <= MID_SCALE;
         end else if (!en_sync && state != IDLE && state != SHUTDOWN) begin
@@ -95,7 +119,6 @@ module cal_sequencer
             count <= 5'd1;
             en_lo <= 1'b0;
             strobe <= 1'b0;
-            ready_reg <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
@@ -143,7 +166,8 @@ module cal_sequencer
                     endcase
                 end
 
-                DONE: ready_reg <= 1'b1;
+                // held until en falls
+                DONE: ;
 
                 SHUTDOWN: begin
                     count <= count + 5'd1;
