@@ -7,7 +7,7 @@ CONFIG = signoff/mixer.toml
 COSIM_SOURCES = rtl/cal_sequencer_cosim.sv rtl/cal_sequencer.sv
 CELLS = $(wildcard cells/*.spice)
 
-.PHONY: all rtl probes unit signoff test convert images clean
+.PHONY: all setup rtl probes unit signoff test convert images clean
 
 all: rtl probes
 
@@ -33,8 +33,17 @@ signoff: rtl layout
 
 test: all unit signoff
 
+# the sequencer through the stock OpenROAD flow into build/flow, outside sign-off
+.PHONY: flow
+flow:
+	$(PYTHON) -m measure.flow build
+
+# packages that the benches and tests use, where missing
+setup:
+	bash .ci/install
+
 # one bench at the typical corner, while designing
-convert: rtl layout
+convert: setup rtl layout
 	signoff sim $(CONFIG) convert --corner tt
 
 # shortest bench of each block at the crossings of the specification's ranges, outside CI

@@ -292,3 +292,31 @@ Vector order and delays
    of the packed port, and the wrapper is ordered to match. d_cosim and the
    bridges default to 1 ns delays, so every delay is set explicitly (200 ps
    clock to output, as a kit flip-flop at typical).
+
+Sequencer
+---------
+
+The figures in this section come from ``benches/cal_sequencer_tb.sv`` in
+Icarus, run with ``python3 -m measure.sequencer`` and seed 1 (774 cases).
+
+Synchroniser set behind the closed gate
+   An ``en`` pulse that ended before ``active`` rose left ``en_meta`` and
+   ``en_sync`` at 1 with the clock gated, and the next ``en`` rise woke the
+   sequencer on its first edge, which the gate can shorten. On the earlier
+   RTL the testbench counted 92 gate closures with ``en_sync`` set and
+   ``ready`` as early as the 35th edge (296 failures in all). The
+   synchroniser is now cleared asynchronously by ``rst_n & (en | active)``,
+   which acts only while the gate is closed.
+
+ready after a caught glitch
+   With the synchroniser fixed, a short low glitch of ``en`` in DONE that
+   the synchroniser caught let ``ready`` rise again when ``en`` returned,
+   for up to two cycles ahead of the power-down that the glitch started
+   (16 failures). ``ready`` now sets through a two-flop stage that ``en``
+   low clears at once, so it returns two edges after ``en`` and only with
+   the synchronised ``en`` high in DONE. The wake timing is unchanged:
+   ``ready`` still comes on the 38th rising clock edge after ``en``.
+
+Relative run folder
+   The sequencer bench failed when ``SIGNOFF_DIR`` was a relative path,
+   because vvp runs inside the folder. The folder is resolved first.
