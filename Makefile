@@ -1,21 +1,28 @@
 # Builds and checks for the mixer macro
 
 IVERILOG ?= iverilog
+OPENVAF ?= openvaf
 PYTHON ?= python3
 CONFIG = signoff/mixer.toml
 
 COSIM_SOURCES = rtl/cal_sequencer_cosim.sv rtl/cal_sequencer.sv
 CELLS = $(wildcard cells/*.spice)
 
-.PHONY: all setup rtl probes unit signoff test convert images clean
+.PHONY: all setup rtl model probes unit signoff test convert images plots clean
 
-all: rtl probes
+all: rtl model probes
 
 rtl: build/rtl/cal_sequencer.vvp
 
 build/rtl/cal_sequencer.vvp: $(COSIM_SOURCES)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s cal_sequencer_cosim -o $@ $(COSIM_SOURCES)
+
+model: build/model/mixer.osdi
+
+build/model/mixer.osdi: model/mixer.va
+	mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
 
 # The probe list is committed; this fails when it is stale.
 probes:
@@ -27,7 +34,7 @@ probes:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl model layout
 	signoff run signoff/gilbert_core.toml
 	signoff run $(CONFIG)
 
