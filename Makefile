@@ -80,5 +80,10 @@ build/layout/gilbert_core.gds: layout/gilbert_core.py
 images: build/layout/gilbert_core.gds
 	$(PYTHON_EXE) layout/plot_core.py
 
+# the datasheet's curves, from the last sign-off run of the macro
+plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots.py
+
 clean:
 	rm -rf build

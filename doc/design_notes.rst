@@ -320,3 +320,66 @@ ready after a caught glitch
 Relative run folder
    The sequencer bench failed when ``SIGNOFF_DIR`` was a relative path,
    because vvp runs inside the folder. The folder is resolved first.
+
+Model
+-----
+
+The figures in this section come from the ``model`` bench, run with
+``signoff sim signoff/mixer.toml model --corner CORNER`` on the extracted
+core, and from runs of its decks on a patched copy of the project.
+
+Self-heating in the pair sweep
+   npn13G2 has a thermal resistance of 3.26 K/mW with a pole near 30 MHz,
+   so the DC sweep of the RF pair read G_m 2.6 % high (20.26 mS against
+   19.74 mS from an AC run at 2.44 GHz, 0.22 dB of gain). Before the sweep
+   each core device is held at its operating-point temperature, with its
+   thermal resistance made negligible and ``dtemp`` set from its thermal
+   node, and the DC G_m then reads 19.74 mS.
+
+Clamp sweep about ground
+   The first sweep of ``if_clamp`` ran about 0 V, where the
+   collector-substrate junctions conduct for negative voltages and the
+   curve came out lopsided. The clamp is now swept about the IF level.
+
+Operating points in one session
+   ngspice drops the vectors of one ``op`` when the next runs, which left
+   "no such variable" errors. The values are kept in ``set`` variables.
+
+Held IF level
+   The pair sweep holds the IF nodes at their running level with a
+   source. One correction with the drawn 540 ohm left 18 uA in that source
+   at slow. A secant step now brings it to about 5 nA.
+
+Singular matrix in gmin stepping
+   At fast the clamp sweep prints a singular-matrix warning inside gmin
+   stepping and then converges. It no longer counts as a failed run, while
+   errors, aborts, too-small steps and non-convergence still do.
+
+Two-tone levels
+   At -30 and -20 dBm a tone the IF peaks near 0.6 V, where the clamp
+   starts to conduct, and the IM3 slope read 3.21 (intercept 0.76 dBm at
+   tt). The intercept now comes from -35 and -25 dBm, where the slope is
+   2.98 to 3.00, and the product at -20 dBm is printed beside it. A
+   transistor two-tone run of the core at tt and -20 dBm a tone (reltol
+   1e-4, 1 us record) read -46.08 dBc with a 5 ps step limit and
+   -46.10 dBc with 2.5 ps, against -46.13 dBc from the model. Those runs
+   took 346 s and 594 s and are not part of CI.
+
+Fault with short emitter resistors
+   The planted fault was meant to change only the layout script. The match
+   of the extraction against the schematic compares the W and L of each
+   rppd within 1 %, so a layout-only change stopped ``make layout`` with a
+   mismatch and left no netlist to simulate. The fault therefore resizes
+   the resistors in the schematic as well, as a designer who chose the
+   wrong size would.
+
+Logic flow
+----------
+
+The flow figures come from ``python3 -m measure.flow``, which runs
+``flow/run_flow.sh`` in an empty folder and times the routed sequencer at
+the slow and fast Liberty corners of the kit's standard cells. It met both
+rows on its first run, so no flow failure is recorded. The bench always
+reruns the flow and checks that the RTL the flow read equals
+``rtl/cal_sequencer.sv``, because the RTL changed during one of the first
+runs and an old result would otherwise have been read.

@@ -4,7 +4,7 @@ Design review findings
 The plan of the macro went through a design review before any circuit was
 drawn, and a second set of cases came in later from a reading of the plan.
 This page tracks each finding against the circuit as it now stands. Figures
-are from the CI run of ``.ci/run`` at commit 08e00e8, in which every
+are from the CI run of ``.ci/run`` at commit 08e00e8 (the model, sequencer and flow rows from ``signoff sim`` runs of their benches), in which every
 whole-circuit bench simulates the extracted layout of the Gilbert core
 inside the schematics of the other blocks, unless a row says otherwise. A
 case marked *not built yet* is on the pending list, ``signoff/pending``.
@@ -34,7 +34,8 @@ Findings of the design review
        slow, 1.141 V at fast, with the shutdown phase at 1.162, 1.205 and
        1.127 V. The reset testbench's own rows wake_order and
        shutdown_order check both orders on the RTL (0 and 0). The
-       self-checking sequencer bench around the model is not built yet.
+       self-checking sequencer bench checks both orders after each of its
+       774 cases (logic_bench, 0).
    * - 2
      - The Vce budget left out the IF swing, and full steering takes the
        light-side quad to about 1.9 V at the slow corner.
@@ -146,8 +147,11 @@ Findings of the review of the drawn core, model and flow plan
      - The model takes the input network from an AC run of ``rf_input``
        and the quad-emitter capacitance from the simulated netlist, and
        refers IIP3 to the source's available power.
-     - Not built yet. The extracted netlist it will read holds 9.6 fF of
-       wiring on each quad emitter node (``make layout``).
+     - ``model`` gain_error_db: 0.10 dB at tt, 0.12 dB at slow, 0.09 dB at
+       fast. The AC run found 0.38, 0.29 and 0.51 dB of input loss and an
+       input of 132 - j40 ohm at tt, and the netlist gives 9.8 fF on each
+       quad emitter in differential mode. IIP3 against the source's
+       available power: 4.03, 3.12 and 5.02 dBm.
    * - 8
      - At the slow corner the quad's Vce peaks at 1.489 V in the supply
        ramp with ``en`` low, and extracted capacitance on the quad emitters
@@ -166,16 +170,27 @@ Findings of the review of the drawn core, model and flow plan
      - A planted fault that shortens the RF pair's emitter resistors in
        the core's schematic moves nothing once the core is drawn.
      - the required model fault
-     - The fault goes into a copy of the layout script.
-     - Not built yet; it waits for the model bench.
+     - The fault draws the resistors 0.5 um long and 28 um wide (about
+       7 ohm) in a copy of the layout script. The extraction's match
+       compares rppd W and L within 1 %, so the patch resizes the
+       schematic too, or the layout would not build (see the design
+       notes).
+     - ``faults``: the patch must fail spec:iip3. In runs of the ``model``
+       bench on a patched copy, IIP3 read -3.73, -4.58 and -6.08 dBm.
    * - 10
      - A short ``en`` pulse can leave the synchroniser set with the clock
        gated, and a runt clock pulse can then start a wake that never shuts
        down.
      - blocks powerdown_current in that sequence
-     - Clear the synchroniser asynchronously while the clock gate is
-       closed.
-     - Not built yet; it waits for the self-checking sequencer bench.
+     - The synchroniser is cleared asynchronously while the clock gate is
+       closed (``en`` and ``active`` low). ``ready`` also sets through a
+       stage of its own that ``en`` low clears, because the bench found it
+       could return for two cycles after a caught glitch.
+     - The self-checking sequencer bench (logic_bench, 0 failures in 774
+       cases) checks at every gate closure that the synchroniser is clear,
+       with short ``en`` pulses, ``en`` edges in both clock phases and a
+       full wake and power-down after each case. On the earlier RTL it
+       counted 296 failures. The planted inverted decision must fail it.
    * - 11
      - Magic extracts the 80-finger tail finger by finger, and a model bench
        that reruns whole-circuit conversions would push CI to 42 to 53
@@ -188,5 +203,6 @@ Findings of the review of the drawn core, model and flow plan
        window.
      - A ``wake`` run at tt took 602 s with the merged extraction and 583 s
        with the schematic core. A ``calibrate`` sample took 382 to 420 s in
-       CI. The whole of CI took 1946 s and 159 CPU-minutes. The model
-       bench is not built yet.
+       CI. The ``model`` bench compares the model with a 100 ns run of the
+       extracted core and its drive, and took 61 to 78 s of CPU a corner
+       in hand runs. The whole of CI took 1946 s and 159 CPU-minutes before the model and flow benches were added.

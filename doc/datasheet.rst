@@ -1,0 +1,532 @@
+umbramix-wake: 2.4 GHz Gilbert downconversion mixer
+=====================================================
+
+umbramix-wake is a double-balanced Gilbert-cell downconversion mixer for a
+2.4 GHz zero-IF receiver, built as a hard macro on IHP SG13G2. It converts
+a 2.44 GHz RF input to a 20 MHz IF with the LO at 2.42 GHz, at a voltage
+gain of about 15 dB into a load of 1 pF per side and 10 kohm differential.
+The switching quad and the RF pair are npn13G2 devices, the tail is an
+sg13_hv NMOS that takes the supply's excess, and the loads and emitter
+resistors are rppd. A CML buffer squares the LO, and its emitter followers
+set the quad's base level. One PTAT bias core feeds every block. Its core
+resistor is rsil, whose rising resistance cancels most of the PTAT slope,
+so the tail current, the IF common mode and the quad's headroom stay nearly
+flat from -40 to 85 C.
+
+When ``en`` rises, an on-chip sequencer wakes the blocks in a fixed order,
+then cancels the IF differential DC offset with a 6-bit successive
+approximation on a current DAC that steers into either IF load, and raises
+``ready``. When ``en`` falls the blocks are switched off in the reverse
+order, and the macro draws only leakage.
+
+Block diagram
+-------------
+
+::
+
+            vdda 3.0..3.6 V                                        vddl 1.08..1.32 V
+               |                                                         |
+ rf_p/n --> rf_input --> gilbert_core (RF pair, quad, hv tail, rppd loads) --+--> if_p/n
+                               ^ quad bases         ^ tail     ^ IF nodes    | if_clamp across
+ lo_p/n --> lo_buffer (CML, emitter followers) -----+          |             RC filter
+                               ^ bias currents                  |             v
+             ptat_bias ------------------------------> offset_dac     comparator (hv preamp,
+               ^ enables and trim through level_up (vddl to vdda)      latch on vddl)
+               |                                                        | decision
+ clk, en, rst_n --> and2 clock gate --> cal_sequencer (vddl) <-----------+ --> ready, trim[5:0]
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - ``gilbert_core``
+     - RF pair (Nx = 4) with 30 ohm rppd emitter resistors, Nx = 4 quad in
+       common centroid, sg13_hv tail at 4 mA, 540 ohm rppd IF loads. This
+       block is drawn.
+   * - ``if_clamp``
+     - two Nx = 10 npn13G2 diodes each way across the IF outputs
+   * - ``rf_input``
+     - MIM coupling, 2 x 50 ohm termination, RF base bias follower
+   * - ``lo_buffer``
+     - MIM coupling, 2 x 50 ohm termination, CML pair, two emitter followers,
+       20 kohm pull-ups and keep-alive sinks on the quad bases
+   * - ``ptat_bias``
+     - 1:8 delta-Vbe core on rsil, cascoded hv PMOS mirror, start-up, one
+       switched output for each consumer
+   * - ``offset_dac``
+     - six binary-weighted hv NMOS sources (1.67 uA unit) steered to if_p
+       or if_n, and a switched wake bleed on each IF node
+   * - ``comparator``
+     - two-pole RC filter, hv NMOS preamp on vdda, StrongARM latch on vddl
+   * - ``level_up``
+     - cross-coupled hv PMOS level shifter, vddl to vdda
+   * - ``cal_sequencer``
+     - synthesisable SystemVerilog on vddl, kit standard cells
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Description
+   * - vdda
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - vddl
+     - supply
+     - 1.08 to 1.32 V
+     - latch, level shifter inputs and logic
+   * - vss
+     - ground
+     - 0 V
+     - common ground
+   * - rf_p, rf_n
+     - input
+     - AC coupled
+     - 2.44 GHz RF, terminated on chip in 100 ohm differential
+   * - lo_p, lo_n
+     - input
+     - AC coupled
+     - 2.42 GHz LO, 0 dBm from 100 ohm, terminated on chip
+   * - if_p, if_n
+     - output
+     - about vdda - 1.1 V
+     - IF, DC coupled, rated for 1 pF per side and 10 kohm differential
+   * - clk
+     - input
+     - vddl
+     - 50 MHz sequencer clock
+   * - en
+     - input
+     - vddl
+     - high wakes and calibrates the macro, low powers it down
+   * - rst_n
+     - input
+     - vddl
+     - active-low asynchronous reset of the sequencer
+   * - ready
+     - output
+     - vddl
+     - high once the trim code is found
+   * - trim[5:0]
+     - output
+     - vddl
+     - the trim code, for test
+
+Note that ``ready`` and ``trim`` leave the sequencer without an output
+register, so they can change shortly after a clock edge and ``ready`` falls
+as soon as ``en`` does, without waiting for the clock.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Analog supply vdda
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - Logic and latch supply vddl
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Ambient temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Clock frequency
+     -
+     - 50 MHz
+     -
+   * - LO level, available from 100 ohm differential
+     -
+     - 0 dBm
+     -
+
+The three corners of the characteristics below are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Passives and HBT
+     - vdda
+     - vddl
+     - Temperature
+   * - tt
+     - typical
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+   * - slow
+     - ss
+     - wcs
+     - 3.0 V
+     - 1.08 V
+     - -40 C
+   * - fast
+     - ff
+     - bcs
+     - 3.6 V
+     - 1.32 V
+     - 85 C
+
+Electrical characteristics
+--------------------------
+
+Every figure below is a simulation in ngspice with the kit's models. The
+source column says whether it comes from the extracted layout of the
+Gilbert core (inside the schematics of the other blocks), from the
+schematic, from the Verilog-A model or from the routed sequencer, and names
+the bench that made it. Unless a figure says otherwise, it comes from the
+CI run of ``.ci/run`` at commit 08e00e8 (the model, sequencer and flow rows from ``signoff sim`` runs of their benches) on a clean clone. The RF and LO are driven from
+100 ohm differential sources, the LO at 2.42 GHz and 0 dBm, the RF at
+2.44 GHz and -30 dBm, into the rated IF load. Limits are the
+specification's. A dash means the figure was not taken at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 10 12 34
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Source and run
+   * - Voltage conversion gain, RF pins to IF pins
+     - 15.18 dB
+     - 15.31 dB
+     - 15.06 dB
+     - at least 10 dB
+     - extracted core, ``convert``
+   * - Conversion gain of the core with its RF input, LO buffer and bias
+     - 15.31 dB
+     - 15.46 dB
+     - 15.18 dB
+     - at least 10 dB
+     - extracted core, ``core`` of the core's own configuration
+   * - Conversion gain, model
+     - 15.41 dB
+     - 15.56 dB
+     - 15.27 dB
+     -
+     - model, ``model``
+   * - Model gain less transistor gain, magnitude
+     - 0.10 dB
+     - 0.12 dB
+     - 0.09 dB
+     - at most 0.5 dB
+     - model against a 100 ns run of the extracted core with its drive and
+       clamp, ``model``
+   * - Input IP3, available source power
+     - 4.03 dBm
+     - 3.12 dBm
+     - 5.02 dBm
+     - at least 0 dBm (stretch 5 dBm)
+     - model, two tones at 2.440 and 2.441 GHz, -35 and -25 dBm a tone,
+       IM3 slope 2.99, 3.00 and 2.98, ``model``
+   * - IM3 at -20 dBm a tone, relative to one tone
+     - -46.1 dBc
+     - -45.2 dBc
+     - -42.5 dBc
+     -
+     - model, ``model``
+   * - Input 1 dB compression point, available source power
+     - -11.2 dBm
+     - -10.7 dBm
+     - -11.9 dBm
+     -
+     - model, ``model``
+   * - Differential input impedance at 2.44 GHz
+     - 132 - j40 ohm
+     - 143 - j38 ohm
+     - 121 - j43 ohm
+     -
+     - extracted core loading the RF input, AC run of ``model``
+   * - IF offset before calibration (trim at mid-scale)
+     - 0.79 mV
+     - 0.73 mV
+     - 0.87 mV
+     -
+     - extracted core, ``wake``
+   * - IF offset after calibration
+     - 0.79 mV
+     - 0.73 mV
+     - 0.87 mV
+     - at most 8 mV
+     - extracted core, ``wake``
+   * - IF offset after calibration, ten mismatch samples
+     - worst 3.54 mV
+     - -
+     - -
+     - at most 8 mV
+     - extracted core, ``calibrate``
+   * - IF offset before calibration, ten mismatch samples
+     - 0.58 to 8.67 mV
+     - -
+     - -
+     -
+     - extracted core, ``calibrate``
+   * - Residual offset bound, one DAC code plus the comparator's trip point
+     - 1.70 mV
+     - 1.57 mV
+     - 1.84 mV
+     -
+     - block runs of the DAC and the comparator without mismatch, ``model``
+   * - Trimmed offset drift from 27 C to -40 C or 85 C, ten samples
+     - worst 0.47 mV
+     - -
+     - -
+     - at most 10 mV (stretch)
+     - extracted core, ``drift``
+   * - DAC half-range about mid-scale, the smaller side
+     - 48.3 mV
+     - 45.1 mV
+     - 51.6 mV
+     - at least 20 mV
+     - schematic, ``dac``
+   * - Enable to ready
+     - 749.5 ns
+     - 749.6 ns
+     - 749.4 ns
+     - at most 1000 ns
+     - extracted core, ``wake``
+   * - Analog supply current, running
+     - 8.33 mA
+     - 7.02 mA
+     - 9.93 mA
+     - at most 15 mA at tt
+     - extracted core, ``wake``
+   * - Power-down current, both supplies, clock and LO running
+     - -
+     - -
+     - 0.24 uA
+     - at most 2 uA at fast
+     - extracted core, ``powerdown``
+   * - Largest npn13G2 collector-emitter voltage over the whole wake run
+     - 1.175 V
+     - 1.301 V
+     - 1.141 V
+     - at most 1.5 V
+     - extracted core, ``wake``
+   * - The same at the slow corner with vdda at 3.6 V
+     - -
+     - 1.272 V
+     - -
+     - at most 1.5 V
+     - extracted core, ``wake``
+   * - Bias core start-up from a dead start
+     - yes
+     - yes
+     - yes
+     - must start
+     - schematic, ``bias``
+   * - Bias loop gain peak, and phase margin
+     - -9.3 dB, 180 deg
+     - -9.1 dB, 180 deg
+     - -9.3 dB, 180 deg
+     - at least 60 deg
+     - schematic, ``bias``
+   * - Worst slack of the routed sequencer, 50 MHz, 5 % derate
+     - 0.12 ns
+     - -
+     - -
+     - at least 0 ns
+     - routed sequencer at its own slow and fast Liberty corners, ``flow``
+   * - Routing and antenna violations of the sequencer
+     - 0
+     - -
+     - -
+     - none
+     - routed sequencer, ``flow``
+
+The residual offset after calibration is the comparator's own offset plus
+up to one DAC code (about 1.7 mV), because a search driven by a sign
+comparator stops on one side of its trip point. A sample whose raw offset
+is already small can therefore come out a little larger after trim, as
+sample 1 does (1.53 mV before, 3.54 mV after).
+
+Power-up and power-down
+-----------------------
+
+The supplies must rise with ``rst_n`` low, which clears every flop of the
+sequencer and holds each block off. ``rst_n`` can be released once vddl is
+up. ``en`` is asynchronous. The clock reaches the sequencer through an AND
+gate whose other input is ``en`` or the sequencer's ``active`` flag, so
+the clock can run all the time and stops inside the macro while it sleeps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step after ``en`` rises
+     - Clock cycles at 50 MHz
+   * - ``en`` synchroniser
+     - 2
+   * - bias core start and settle, consumers off
+     - 6
+   * - wake bleed on, tail on, bleed off
+     - 5
+   * - LO buffer on, IF and filter settle
+     - 4
+   * - successive approximation, 6 bits of 3 cycles
+     - 18
+   * - ``ready``
+     - 2
+   * - total
+     - 37
+
+The RF input should stay idle until ``ready`` rises, because the search
+reads the IF differential DC. Each bit sets its trial value, strobes the
+comparator two cycles later and keeps or clears the bit on the third edge.
+
+When ``en`` falls, ``ready`` clears at once and the sequencer runs the wake
+steps backwards from whatever state it is in: LO buffer off, bleed on, tail
+off, then the bias core and the bleed off, with the trim code back at
+mid-scale. The clock must keep running for eight cycles after ``en``
+falls, because the gate stays open on ``active`` until the last enable is
+off. The supply current settles to leakage within 400 ns. An ``en`` pulse
+too short to pass the synchroniser does nothing, and an ``en`` glitch while
+the macro runs starts a full power-down followed by a new calibration.
+
+Typical curves
+--------------
+
+The curves are drawn by ``doc/plots.py`` (``make plots``) from the run
+folders of a sign-off run of ``signoff/mixer.toml``, here the CI run named
+above.
+
+.. figure:: img/if_spectrum.png
+   :width: 80%
+
+   IF differential spectrum over the 200 ns window of ``convert`` at tt,
+   with -30 dBm at 2.44 GHz after calibration (extracted core). The 20 MHz
+   tone reads -20.5 dBV. The LO and RF cancel in the differential output,
+   and the largest spur is the sum of LO and RF at 4.86 GHz, 26 dB below
+   the IF tone.
+
+.. figure:: img/gain_compression.png
+   :width: 80%
+
+   IF amplitude over the source EMF against available RF power, from the
+   level sweep of the model at tt in ``model``. The 1 dB compression point
+   is marked. The curve sits about 4.7 dB below the voltage gain at the
+   pins, because the input is not matched to 100 ohm and the pins see more
+   than half the EMF.
+
+.. figure:: img/offset_trim.png
+   :width: 80%
+
+   IF differential offset of the ten mismatch samples of ``calibrate`` at
+   tt before calibration (trim at mid-scale, just before the first strobe)
+   and after it (extracted core).
+
+.. figure:: img/wake.png
+   :width: 80%
+
+   ``wake`` at tt (extracted core). ``en`` rises at 61 ns, the search
+   strobes the comparator six times from 470 ns, ``ready`` rises at
+   810 ns, a 0 dBm RF burst runs from 1000 ns (off the IF scale) and
+   ``en`` falls at 1120 ns. The IF difference is also shown averaged over
+   one LO period, which shows each trim step.
+
+Layout
+------
+
+.. image:: img/gilbert_core.png
+   :width: 50%
+
+The Gilbert core is drawn by ``layout/gilbert_core.py``. It measures
+67.1 um by 79.2 um (5311 um2), has no error in the kit's DRC deck, matches
+its schematic in LVS and carries 200.5 fF of extracted wiring capacitance
+(``make layout`` and the CI run). The quad is a 2 x 2 common centroid, and
+the RF pair with its emitter resistors sits on the axis below it. The
+other blocks are schematics with estimated wire loads, and the ports of the
+core are labelled on Metal1 inside it.
+
+Behavioural model
+-----------------
+
+``model/mixer.va`` is a Verilog-A model of the mixer from its RF and LO
+inputs to the IF pins, compiled by OpenVAF (``make model``). It is meant
+for system simulation, where the transistor macro is too slow, and it
+covers gain, compression, IIP3 and residual offset. Its equations follow
+the signal path:
+
+- a series coupling capacitor and a termination to ground on each RF input;
+- the degenerated RF pair, whose differential current is
+  I_T tanh(v / 2 V_T) with the base voltage split as
+  V_d = v + R_E I_T tanh(v / 2 V_T), solved on an internal node;
+- the quad emitter nodes, where the extracted capacitance shunts the quad's
+  emitter conductance I_T / 2 V_T;
+- the quad's steering, tanh(v_LO / 2 V_T) of the LO voltage at its bases;
+- the IF loads, R_out with C_out on each side, to the IF common mode;
+- the clamp across the IF outputs, a diode pair with a series resistance;
+- the residual offset after calibration, as a source at the IF pins.
+
+The ``model`` bench takes every parameter from block runs at the corner it
+is given, and none from a conversion gain run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+     - tt
+     - slow
+     - fast
+   * - coupling and termination
+     - AC run of ``rf_input`` loaded by the core at 2.44 GHz
+     - 0.38 dB loss
+     - 0.29 dB loss
+     - 0.51 dB loss
+   * - I_T, R_E (with the device's own), G_m
+     - DC sweep of the RF pair with the quad held switched
+     - 4.03 mA, 36.7 ohm, 19.7 mS
+     - 3.38 mA, 41.3 ohm, 18.4 mS
+     - 4.82 mA, 32.6 ohm, 21.5 mS
+   * - quad emitter capacitance, each side
+     - capacitors on col_p and col_n in the simulated netlist
+     - 9.8 fF
+     - 9.8 fF
+     - 9.8 fF
+   * - LO amplitude at the quad bases
+     - transient run of ``lo_buffer``
+     - 356 mV
+     - 333 mV
+     - 383 mV
+   * - R_out, C_out, each side
+     - AC impedance of the IF nodes at 20 MHz
+     - 549 ohm, 34 fF
+     - 598 ohm, 37 fF
+     - 500 ohm, 33 fF
+   * - clamp series resistance
+     - DC sweep of ``if_clamp`` about the IF level
+     - 1.3 ohm
+     - 1.8 ohm
+     - 1.0 ohm
+   * - residual offset
+     - comparator trip point and one DAC code
+     - 1.70 mV
+     - 1.57 mV
+     - 1.84 mV
+
+The model reads 0.09 to 0.12 dB above a 100 ns transistor run of the
+extracted core with its RF input, LO buffer, bias and clamp. At tt and
+-20 dBm a tone it gives IM3 at -46.13 dBc, against -46.08 dBc from a
+transistor two-tone run of the same core (reltol 1e-4, 5 ps step limit,
+1 us record, outside CI). The model has no noise, no supply or enable
+pins, and no wake-up; it describes the macro after calibration.

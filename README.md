@@ -36,10 +36,10 @@ Every whole-circuit figure below is from the extracted layout of the
 Gilbert core (Magic's capacitance extraction with the fingers merged) inside
 the schematics of the other blocks, simulated in ngspice 45 with the kit
 models, junction areas and estimated wire loads between the blocks. The
-model is not built yet, so no figure comes from it. "CI" is the run of
+iip3 and model_gain rows come from the Verilog-A model, whose parameters the
+`model` bench takes from block runs at the same corner. "CI" is the run of
 `.ci/run` on a clean clone at commit 08e00e8 on 2026-12-25, with an empty
-HOME. It ended SIGNOFF PASS for `signoff/gilbert_core.toml` and SIGNOFF OPEN
-for `signoff/mixer.toml`, with the pending rows below. signoff's own tables
+HOME. It ended SIGNOFF PASS for `signoff/gilbert_core.toml` and SIGNOFF OPEN for `signoff/mixer.toml`, whose model and logic rows were still pending. Their figures here come from `signoff sim` runs of the `model`, `sequencer` and `flow` benches on the same circuit. signoff's own tables
 say "met on the schematic" for the macro rows, because every block except
 the core has no layout. The active current at slow and fast, and the Vce of
 each phase, are figures of the same `wake` runs that the rows do not judge.
@@ -62,12 +62,13 @@ that corner.
 | startup of the PTAT core | at least 1 | 1 | 1 | 1 | schematic |
 | stability, bias loop phase margin | at least 60 deg | 180 deg | 180 deg | 180 deg | schematic |
 | logic_reset, unknown outputs of the reset test | at most 0 | 0 | - | - | RTL (Icarus) |
-| iip3 | at least 0 dBm | pending | | | model not built |
-| model_gain | at most 0.5 dB | pending | | | model not built |
-| logic_bench | at most 0 | pending | | | bench not built |
-| logic_slack, logic_violations | at least 0 ns, at most 0 | pending | | | flow not built |
+| iip3, available source power | at least 0 dBm | 4.03 dBm | 3.12 dBm | 5.02 dBm | model |
+| model_gain, model less transistors | at most 0.5 dB | 0.10 dB | 0.12 dB | 0.09 dB | model and extracted core |
+| logic_bench, failed checks of the sequencer bench | at most 0 | 0 | - | - | RTL (Icarus) |
+| logic_slack, routed sequencer, slow and fast | at least 0 ns | 0.12 ns | - | - | routed sequencer |
+| logic_violations, routing and antenna | at most 0 | 0 | - | - | routed sequencer |
 | drift_stretch (stretch), 10 samples | at most 10 mV | worst 0.47 mV (least 0.04 mV) | - | - | extracted core |
-| iip3_stretch (stretch) | at least 5 dBm | pending | | | model not built |
+| iip3_stretch (stretch) | at least 5 dBm | 4.03 dBm (missed) | 3.12 dBm (missed) | 5.02 dBm | model |
 | vce_cold_high_supply (own row), slow at 3.6 V | at most 1.5 V | - | 1.272 V | - | extracted core |
 | latchup_ties, LU.b by our own script (own row) | at most 0 | 0 | - | - | drawn core |
 | wide_metal_spacing, by our own script (own row) | at most 0 | 0 | - | - | drawn core |
@@ -79,7 +80,10 @@ The drawn core is 67.1 um by 79.2 um (5311 um2), has no DRC error in the
 kit's deck, matches its schematic in LVS and carries 200.5 fF of extracted
 wiring capacitance (CI). The planted faults were all caught in CI: the
 swapped quad collectors fail LVS, the start-up drain on the wrong net fails
-startup, and the sequencer trim left out of the reset fails logic_reset.
+startup, the short RF-pair emitter resistors fail iip3, the sequencer trim
+left out of the reset fails logic_reset, and the inverted search decision
+fails logic_bench. The datasheet, `doc/datasheet.rst`, gives the
+characteristics, the sequence and the typical curves.
 
 The largest Vce of each phase of the `wake` run (CI) shows where the margin
 to 1.5 V is smallest:
@@ -99,7 +103,7 @@ The crossings of the specification's ranges are recorded in
 `doc/crossings.rst`.
 
 Rows not met or not yet measurable are listed with their reasons in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. It is empty now.
 
 ## Ports
 
@@ -136,30 +140,37 @@ falls.
 
 ## Building and testing
 
-The project needs these tools on the PATH: ngspice, Icarus Verilog
-(`iverilog`, `vvp`), Magic, netgen, KLayout, Python 3 with numpy, pytest
-and the `klayout` module, GNU make, and `signoff`, the sign-off command
-installed on this machine. The IHP SG13G2 kit must be under `$PDK_ROOT`,
-and `$PYTHON_EXE` must name a Python that loads the kit's KLayout PCells.
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the PATH: ngspice, OpenVAF, Icarus Verilog
+(`iverilog`, `vvp`), Magic, netgen, KLayout, Yosys and OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME` (platform ihp-sg13g2), GNU make,
+and `signoff`, the sign-off command installed on this machine. The IHP
+SG13G2 kit must be under `$PDK_ROOT`, and `$PYTHON_EXE` must name a Python
+that loads the kit's KLayout PCells. Python 3 needs numpy, pytest and the
+`klayout` module, which `.ci/install` adds where they are missing, and
+matplotlib for `make plots`. Only a `signoff run` whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on the pending list.
 
-Run the `convert` bench at the typical corner, after building the
-sequencer, the core's GDS and its extraction:
+Two commands do the whole set-up on a fresh machine. The first installs
+what is missing, builds the sequencer, the core's GDS and its extraction,
+and runs the main bench, `convert`, at the typical corner:
 
     make convert
 
-Run the tests, the measurement unit tests and the whole sign-off of both
-configurations, `signoff/gilbert_core.toml` (the drawn core alone: DRC, LVS,
-extraction and `core_gain`) and `signoff/mixer.toml` (the macro):
+The second is what CI runs. It installs what the tests use, checks for the
+tools, prints `signoff/pending`, and calls `make test`, which runs the unit
+tests and the whole sign-off of both configurations,
+`signoff/gilbert_core.toml` (the drawn core alone: DRC, LVS, extraction and
+`core_gain`) and `signoff/mixer.toml` (the macro):
 
-    make test
+    bash .ci/run
 
-CI runs `.ci/run`, which installs what it uses, prints `signoff/pending`
-and calls `make test`. Other targets are `make layout` (GDS, Magic's
-extraction and the merged netlist into `build/`), `make images` (the picture
-of the drawn core in `doc/img/`) and `make crossings` (the block benches at
-the crossings of the specification's ranges, outside CI).
+Other targets are `make layout` (GDS, Magic's extraction and the merged
+netlist into `build/`), `make model` (the model's OSDI file), `make flow`
+(the sequencer through the OpenROAD flow into `build/flow`), `make images`
+(the picture of the drawn core), `make plots` (the datasheet's curves from
+the last sign-off run) and `make crossings` (the block benches at the
+crossings of the specification's ranges, outside CI).
 
 ### Run time
 
@@ -187,10 +198,12 @@ took 749 s in the CI run, read from its run folder's file times.
 |---|---|
 | `cells/` | one SPICE subcircuit per analog block, and the top level `mixer.spice` |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `model/` | the Verilog-A model of the mixer |
+| `flow/` | the OpenROAD flow script of the sequencer, its configuration and constraints |
 | `benches/` | ngspice testbenches |
-| `measure/` | post-processing of the benches, in Python |
+| `measure/` | post-processing of the benches and the command benches (model, flow, sequencer, drift), in Python |
 | `layout/` | the script that draws the Gilbert core, the finger merge of its extraction, our own rule checks and the picture script |
 | `crossings/` | the corners and configurations of `make crossings` |
 | `signoff/` | the sign-off configurations, the specification's limits and the pending list |
 | `tests/` | unit tests of `measure/`, their inputs in `tests/cases/`, and planted faults |
-| `doc/` | design notes, the design review table, the crossings record and the layout picture |
+| `doc/` | the datasheet with its curves and their script, design notes, the design review table and the crossings record |
