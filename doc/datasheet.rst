@@ -192,7 +192,7 @@ source column says whether it comes from the extracted layout of the
 Gilbert core (inside the schematics of the other blocks), from the
 schematic, from the Verilog-A model or from the routed sequencer, and names
 the bench that made it. Unless a figure says otherwise, it comes from the
-CI run of ``.ci/run`` at commit 08e00e8 (the model, sequencer and flow rows from ``signoff sim`` runs of their benches) on a clean clone. The RF and LO are driven from
+CI run of ``.ci/run`` at commit 62fb75f on a clean clone. The RF and LO are driven from
 100 ohm differential sources, the LO at 2.42 GHz and 0 dBm, the RF at
 2.44 GHz and -30 dBm, into the rated IF load. Limits are the
 specification's. A dash means the figure was not taken at that corner.
@@ -342,7 +342,7 @@ specification's. A dash means the figure was not taken at that corner.
      - at least 60 deg
      - schematic, ``bias``
    * - Worst slack of the routed sequencer, 50 MHz, 5 % derate
-     - 0.12 ns
+     - 0.12 ns (hold at the fast corner)
      - -
      - -
      - at least 0 ns

@@ -250,6 +250,15 @@ Step limit
    the default sparse solver, so it is not used. Most of the time goes
    into evaluating the PSP MOS models, about 5 ms per time point.
 
+Step limit of the mismatch samples
+   To save CPU time we tried the ``calibrate`` deck with a 40 ps and an
+   80 ps step limit. With 40 ps the first two mismatch samples took 514 s
+   and 521 s (58,600 and 56,200 time points, three runs sharing the
+   machine) and read 3.549 mV and 0.744 mV, against 3.537 mV and 0.570 mV
+   at 20 ps in CI. The device models, not the step limit, set most time
+   steps, and the saving did not justify a 0.17 mV change, so the deck
+   keeps 20 ps.
+
 Time-outs under load
    With a 15-minute limit, the first ``wake`` run at tt and the first
    ``convert`` run at slow were stopped while nine ngspice processes shared

@@ -4,7 +4,7 @@ Design review findings
 The plan of the macro went through a design review before any circuit was
 drawn, and a second set of cases came in later from a reading of the plan.
 This page tracks each finding against the circuit as it now stands. Figures
-are from the CI run of ``.ci/run`` at commit 08e00e8 (the model, sequencer and flow rows from ``signoff sim`` runs of their benches), in which every
+are from the CI run of ``.ci/run`` at commit 62fb75f, in which every
 whole-circuit bench simulates the extracted layout of the Gilbert core
 inside the schematics of the other blocks, unless a row says otherwise. A
 case marked *not built yet* is on the pending list, ``signoff/pending``.
@@ -67,8 +67,9 @@ Findings of the design review
      - degrades the CI aim
      - Sinusoidal RF and LO behind 100 ohm. The step limit was raised to
        20 ps after a comparison run (see the design notes).
-     - The slow ``convert`` run took 749 s on one thread in the CI run, with
-       all 8 cores busy; the whole of CI took 1946 s and 159 CPU-minutes.
+     - The slow ``convert`` run took 963 s on one thread in the CI run,
+       with all 8 cores busy (749 s in the CI run at 08e00e8). The whole of
+       CI took 2440 s and 200.0 CPU-minutes.
    * - 6
      - A sign-comparator search leaves up to a whole code, and the offset
        budget used too large a load resistance.
@@ -205,4 +206,7 @@ Findings of the review of the drawn core, model and flow plan
        with the schematic core. A ``calibrate`` sample took 382 to 420 s in
        CI. The ``model`` bench compares the model with a 100 ns run of the
        extracted core and its drive, and took 61 to 78 s of CPU a corner
-       in hand runs. The whole of CI took 1946 s and 159 CPU-minutes before the model and flow benches were added.
+       in hand runs and 64 to 70 s in CI. The whole of CI took 2440 s and
+       200.0 CPU-minutes, against 1946 s and 159 CPU-minutes before the
+       model and flow benches, mostly because the machine ran slower (see
+       the README).

@@ -38,8 +38,9 @@ the schematics of the other blocks, simulated in ngspice 45 with the kit
 models, junction areas and estimated wire loads between the blocks. The
 iip3 and model_gain rows come from the Verilog-A model, whose parameters the
 `model` bench takes from block runs at the same corner. "CI" is the run of
-`.ci/run` on a clean clone at commit 08e00e8 on 2026-12-25, with an empty
-HOME. It ended SIGNOFF PASS for `signoff/gilbert_core.toml` and SIGNOFF OPEN for `signoff/mixer.toml`, whose model and logic rows were still pending. Their figures here come from `signoff sim` runs of the `model`, `sequencer` and `flow` benches on the same circuit. signoff's own tables
+`.ci/run` on a clean clone at commit 62fb75f on 2026-12-25, with an empty
+HOME. It ended SIGNOFF PASS for both `signoff/gilbert_core.toml` and
+`signoff/mixer.toml`. signoff's own tables
 say "met on the schematic" for the macro rows, because every block except
 the core has no layout. The active current at slow and fast, and the Vce of
 each phase, are figures of the same `wake` runs that the rows do not judge.
@@ -65,7 +66,7 @@ that corner.
 | iip3, available source power | at least 0 dBm | 4.03 dBm | 3.12 dBm | 5.02 dBm | model |
 | model_gain, model less transistors | at most 0.5 dB | 0.10 dB | 0.12 dB | 0.09 dB | model and extracted core |
 | logic_bench, failed checks of the sequencer bench | at most 0 | 0 | - | - | RTL (Icarus) |
-| logic_slack, routed sequencer, slow and fast | at least 0 ns | 0.12 ns | - | - | routed sequencer |
+| logic_slack, routed sequencer, slow and fast | at least 0 ns | 0.1195 ns (hold, fast) | - | - | routed sequencer |
 | logic_violations, routing and antenna | at most 0 | 0 | - | - | routed sequencer |
 | drift_stretch (stretch), 10 samples | at most 10 mV | worst 0.47 mV (least 0.04 mV) | - | - | extracted core |
 | iip3_stretch (stretch) | at least 5 dBm | 4.03 dBm (missed) | 3.12 dBm (missed) | 5.02 dBm | model |
@@ -136,7 +137,10 @@ Taking `en` low clears `ready` at once and runs the wake steps backwards.
 The clock must keep running for eight cycles after `en` falls, because the
 clock gate stays open on the sequencer's `active` flag until the last
 enable is off. The power-down current has settled 400 ns after `en`
-falls.
+falls. While the gate is closed the `en` synchroniser is held clear, so an
+`en` pulse too short to reach the state machine leaves nothing behind, and
+an `en` glitch while the macro runs starts a full power-down and then a
+new calibration.
 
 ## Building and testing
 
@@ -174,23 +178,30 @@ crossings of the specification's ranges, outside CI).
 
 ### Run time
 
-The CI run at 08e00e8 took 1946 s of wall time on the 8-core machine and
-9557 s of user CPU time (159 CPU-minutes, against the budget of 200 that
-lets CI land within 120 minutes on two cores). That is 146 s over the
-30-minute aim. A second run at 6a4ea2c, whose changes from 08e00e8 are
-documents and tests only, gave the same figures in 2015 s of wall time and
-10238 s of user time (171 CPU-minutes). Building and extracting the core and the core's own
-sign-off took about 110 s of it. The rest comes from the `wake` run of our
-own row at the slow corner and 3.6 V, which signoff starts last, 1011 s
-into the macro's sign-off, and which runs for 823 s; every other macro run
-had ended 1177 s into it. The ten `calibrate` samples took 382 to 420 s
-each, against about 570 s for a `wake` run at tt.
+The CI run at 62fb75f took 2440 s of wall time on the 8-core machine and
+11998 s of user CPU time, which is 200.0 CPU-minutes against the budget of
+200 that lets CI land within 120 minutes on two cores. It is 640 s over
+the 30-minute aim. The macro's sign-off took 2205 s of it. Its last run,
+the `wake` run of our own row at the slow corner and 3.6 V, started
+1280 s in and ran 924 s. signoff starts the runs of a row's `at` values
+after every corner, and every other macro run had ended 1450 s in.
+
+The budget is used up mostly by a slower machine, not by the new benches.
+The model bench took 64 to 70 s a corner and the flow 80 s, and with the
+fault reruns the new work comes to about 10 CPU-minutes. The same
+`calibrate` sample deck took 382 to 420 s in the runs of 08e00e8 and
+6a4ea2c (159 and 171 CPU-minutes), 463 to 523 s in this run, and 561 s
+in a run made afterwards with one other simulation beside it. Every
+whole-circuit run is one ngspice thread of 56,000 to 98,000 time points at
+about 7 ms each, almost all of it in the device models. A step limit of
+40 ps instead of 20 ps in `calibrate` saved under 10 % of the time and
+moved the offset of a mismatch sample by 0.17 mV, so the decks keep 20 ps.
 
 The merged-finger extraction costs little. A `wake` run at tt with
 `signoff sim ... --corner tt --samples 0` took 602 s with the extracted
 core and 583 s with its schematic, both on one thread while other runs
 shared the machine. The slow-corner `convert` run (design review finding 5)
-took 749 s in the CI run, read from its run folder's file times.
+took 963 s in the CI run, read from its run folder's file times.
 
 ## Layout of the repository
 
