@@ -390,7 +390,9 @@ the clock can run all the time and stops inside the macro while it sleeps.
      - 37
 
 The RF input should stay idle until ``ready`` rises, because the search
-reads the IF differential DC. Each bit sets its trial value, strobes the
+reads the IF differential DC. The LO must already run when the LO buffer is
+enabled, because the offset is trimmed with the quad switching. In the
+benches it runs from the start. Each bit sets its trial value, strobes the
 comparator two cycles later and keeps or clears the bit on the third edge.
 
 When ``en`` falls, ``ready`` clears at once and the sequencer runs the wake
