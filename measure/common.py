@@ -21,6 +21,25 @@ def run_folder():
     return Path(folder)
 
 
+# compiled kit models that a deck of our own loads through .spiceinit
+KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def write_spiceinit(folder, extra=()):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in KIT_OSDI]
+    lines += [f"osdi {path}" for path in extra]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def signoff_netlist():
+    """The header and netlist that signoff gives a command bench."""
+    try:
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise MeasurementError(f"sign-off environment incomplete: {error}") from error
+
+
 def supply(name):
     try:
         return float(os.environ[name])

@@ -6,16 +6,13 @@ differential DC itself, so the figure is the drift of the trimmed IF offset
 without the comparator. Writes its deck into $SIGNOFF_DIR and runs it there.
 """
 
-import os
 import re
 import subprocess
-from pathlib import Path
 
-from .common import ROOT, main_guard, report, run_folder
+from .common import ROOT, main_guard, report, run_folder, signoff_netlist, supply, write_spiceinit
 from .waveform import MeasurementError
 
 TEMPERATURES = {"offset_cold": -40, "offset_hot": 85}
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 RESULT = re.compile(r"^(code|offset_room|offset_cold|offset_hot)\s*=\s*(\S+)", re.MULTILINE)
 
 # The LO input is held in each of its two states in turn and the IF offset is
@@ -106,14 +103,9 @@ def parse(log_text):
 
 def main():
     folder = run_folder()
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vddl = float(os.environ["SIGNOFF_VDDL"])
-    except (KeyError, ValueError) as error:
-        raise MeasurementError(f"sign-off environment incomplete: {error}") from error
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    init = ["set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    header, netlist = signoff_netlist()
+    vddl = supply("SIGNOFF_VDDL")
+    write_spiceinit(folder)
     (folder / "drift.sp").write_text(deck(header, netlist, vddl))
     run = subprocess.run(["ngspice", "-b", "drift.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "drift.log").write_text(run.stdout + run.stderr)

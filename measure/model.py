@@ -1,17 +1,16 @@
 """Verilog-A mixer model: parameters from block runs, gain against the transistors, IIP3 and P1dB."""
 
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from .common import IF_HZ, LO_HZ, RF_HZ, ROOT, main_guard, report, run_folder
+from .common import (IF_HZ, LO_HZ, RF_HZ, ROOT, main_guard, report, run_folder, signoff_netlist,
+                     supply, write_spiceinit)
 from .waveform import MeasurementError, read_wrdata, tone
 
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 MODEL_OSDI = ROOT / "build/model/mixer.osdi"
 
 SOURCE_OHM = 100.0
@@ -562,12 +561,6 @@ alter @vrf2_n[sin] = [ 0 0 {SECOND_TONE_HZ:g} ]
 
 # runs
 
-def write_init(folder, extra=()):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI] + [f"osdi {path}" for path in extra]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def simulate(folder, name, deck):
     (folder / f"{name}.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
@@ -636,11 +629,9 @@ def blocks(folder, header, netlist, temperature):
 
 
 def model_runs(folder, temperature, parameters, lo_amplitude):
-    if not MODEL_OSDI.exists():
-        raise MeasurementError(f"{MODEL_OSDI} is missing: run make model")
     models = folder / "model"
     models.mkdir(exist_ok=True)
-    write_init(models, [MODEL_OSDI])
+    write_spiceinit(models, [MODEL_OSDI])
     simulate(models, "model", model_deck(temperature, parameters, lo_amplitude))
 
     record = read_wrdata(models / "gain.dat", ["vif", "vrf"])
@@ -673,14 +664,11 @@ def model_runs(folder, temperature, parameters, lo_amplitude):
 
 def main():
     folder = run_folder()
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        raise MeasurementError(f"sign-off environment incomplete: {error}") from error
+    header, netlist = signoff_netlist()
+    temperature = supply("SIGNOFF_TEMP")
     if not MODEL_OSDI.exists():
         raise MeasurementError(f"{MODEL_OSDI} is missing: run make model")
-    write_init(folder)
+    write_spiceinit(folder)
 
     parameters, lo_amplitude, extra = blocks(folder, header, netlist, temperature)
     simulate(folder, "transistor", transistor_deck(header, netlist))
