@@ -6,9 +6,9 @@ convert: wake, calibrate, then a 2.44 GHz tone at -30 dBm into the mixer
 ven en_s 0 pwl(0 0 61n 0 61.1n {vddl})
 ren en_s en 50
 
-* RF, -30 dBm available, from 880 ns
-vrf_p rf_s_p 0 sin(0 14.14m 2.44g 880n)
-vrf_n rf_s_n 0 sin(0 -14.14m 2.44g 880n)
+* RF, -30 dBm available, from 815 ns, just after ready
+vrf_p rf_s_p 0 sin(0 14.14m 2.44g 815n)
+vrf_n rf_s_n 0 sin(0 -14.14m 2.44g 815n)
 rrf_p rf_s_p rf_p 50
 rrf_n rf_s_n rf_n 50
 
@@ -20,7 +20,7 @@ cready ready 0 10f
 .control
 set num_threads=1
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(ready)
-tran 5p 1150n 0 20p
+tran 5p 950n 0 20p
 wrdata convert.dat v(if_p)-v(if_n) v(rf_p)-v(rf_n) v(ready)
 .endc
 .end

@@ -3,11 +3,11 @@ core: Gilbert core with its RF input, LO buffer and bias, -30 dBm at 2.44 GHz, L
 .include cells/rf_input.spice
 .include cells/lo_buffer.spice
 
-* supplies
-vdda vdda 0 pwl(0 0 40n {vdd})
+* supply, the run starts from the operating point
+vdda vdda 0 {vdd}
 
-* static enables through 2 kohm, raised after the supply
-ven en_s 0 pwl(0 0 50n 0 52n {vdd})
+* static enables through 2 kohm
+ven en_s 0 {vdd}
 ven_b en_b_s 0 0
 ren_bias en_s en_bias 2k
 ren_tail en_s en_tail 2k
@@ -35,9 +35,9 @@ cw_lob_p lob_p 0 20f
 cw_lob_n lob_n 0 20f
 cw_tail bias_tail 0 20f
 
-* RF, -30 dBm available from 100 ohm differential, from 100 ns
-vrf_p rf_s_p 0 sin(0 14.14m 2.44g 100n)
-vrf_n rf_s_n 0 sin(0 -14.14m 2.44g 100n)
+* RF, -30 dBm available from 100 ohm differential
+vrf_p rf_s_p 0 sin(0 14.14m 2.44g)
+vrf_n rf_s_n 0 sin(0 -14.14m 2.44g)
 rrf_p rf_s_p rf_p 50
 rrf_n rf_s_n rf_n 50
 
@@ -60,7 +60,7 @@ cw_if_pn if_p if_n 5f
 .control
 set num_threads=1
 save v(if_p) v(if_n) v(rf_p) v(rf_n)
-tran 5p 400n 0 20p
+tran 5p 150n 0 20p
 wrdata core.dat v(if_p)-v(if_n) v(rf_p)-v(rf_n)
 .endc
 .end

@@ -5,15 +5,15 @@ wake: enable, calibration, offset window, 0 dBm RF burst, power-down
 
 * en through 50 ohm with 100 ps edges
 * The Vce phases of measure.wake start and end at these en and burst times.
-ven en_s 0 pwl(0 0 61n 0 61.1n {vddl} 1120n {vddl} 1120.1n 0)
+ven en_s 0 pwl(0 0 61n 0 61.1n {vddl} 1010n {vddl} 1010.1n 0)
 ren en_s en 50
 
-* RF burst, 0 dBm available, 1000 to 1100 ns
+* RF burst, 0 dBm available, 890 to 990 ns, after the offset window
 * The second source starts exactly 244 periods later in antiphase, so the sum stops.
-vrf_p rf_a_p 0 sin(0 0.447 2.44g 1000n)
-vrf_stop_p rf_s_p rf_a_p sin(0 -0.447 2.44g 1100n)
-vrf_n rf_a_n 0 sin(0 -0.447 2.44g 1000n)
-vrf_stop_n rf_s_n rf_a_n sin(0 0.447 2.44g 1100n)
+vrf_p rf_a_p 0 sin(0 0.447 2.44g 890n)
+vrf_stop_p rf_s_p rf_a_p sin(0 -0.447 2.44g 990n)
+vrf_n rf_a_n 0 sin(0 -0.447 2.44g 890n)
+vrf_stop_n rf_s_n rf_a_n sin(0 0.447 2.44g 990n)
 rrf_p rf_s_p rf_p 50
 rrf_n rf_s_n rf_n 50
 
@@ -25,7 +25,7 @@ cready ready 0 10f
 .save v(if_p) v(if_n) v(en) v(ready) v(xdut.strobe) i(vdda)
 .control
 set num_threads=1
-tran 5p 1300n 0 20p
+tran 5p 1190n 0 20p
 wrdata wake.dat v(if_p)-v(if_n) v(en) v(ready) v(xdut.strobe) i(vdda)
 .endc
 .end

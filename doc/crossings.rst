@@ -84,6 +84,10 @@ ss_passives_bcs   follower ``xlo.xq_ef_p``    367.2 ns   wake
 ff_passives_wcs   follower ``xlo.xq_ef_n``    372.4 ns   wake
 ================  ==========================  =========  ========
 
+In the ``wake`` deck of these runs the burst ran from 1000 to 1100 ns and
+``en`` fell at 1120 ns. The deck now runs both 110 ns earlier, straight
+after the offset window, and the crossings have not been run again since.
+
 The follower peaks come when the LO buffer is enabled and its bases settle
 from the keep-alive level to the running level. ``ss_passives_bcs`` draws
 9.56 mA because the rsil core resistor is low there and every bias current

@@ -414,8 +414,8 @@ above.
 .. figure:: img/if_spectrum.png
    :width: 80%
 
-   IF differential spectrum over the 200 ns window of ``convert`` at tt,
-   with -30 dBm at 2.44 GHz after calibration (extracted core). The 20 MHz
+   IF differential spectrum over the 100 ns window of ``convert`` at tt,
+   with -30 dBm at 2.44 GHz from just after ``ready`` (extracted core). The 20 MHz
    tone reads -20.5 dBV. The LO and RF cancel in the differential output,
    and the largest spur is the sum of LO and RF at 4.86 GHz, 26 dB below
    the IF tone.
@@ -441,8 +441,8 @@ above.
 
    ``wake`` at tt (extracted core). ``en`` rises at 61 ns, the search
    strobes the comparator six times from 470 ns, ``ready`` rises at
-   810 ns, a 0 dBm RF burst runs from 1000 ns (off the IF scale) and
-   ``en`` falls at 1120 ns. The IF difference is also shown averaged over
+   810 ns, a 0 dBm RF burst runs from 890 to 990 ns (off the IF scale)
+   and ``en`` falls at 1010 ns. The IF difference is also shown averaged over
    one LO period, which shows each trim step.
 
 Layout

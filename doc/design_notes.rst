@@ -259,6 +259,20 @@ Step limit of the mismatch samples
    steps, and the saving did not justify a 0.17 mV change, so the deck
    keeps 20 ps.
 
+Records cut for the CPU budget
+   CI reached 200 and then 214 CPU-minutes once the model and flow benches
+   were in, while the machine ran slower than on earlier days. Every
+   whole-circuit bench spends nearly all its time in the device models
+   while the LO runs, so we cut the LO-running time that measures nothing.
+   ``convert`` now starts its tone at 815 ns, just after ``ready``, and
+   takes the gain over 850 to 950 ns instead of 950 to 1150 ns, with the
+   side bins of its tone check at 10 and 30 MHz. The offset window of
+   ``wake`` and ``calibrate`` is 50 ns instead of 100 ns (121 LO
+   periods), so ``calibrate`` stops at 890 ns. The ``core`` bench starts
+   from its operating point and takes its gain over 50 to 150 ns. It read
+   15.314, 15.459 and 15.181 dB against 15.314, 15.456 and 15.181 dB from
+   the 400 ns record, in 47 to 59 s a corner instead of about 100 s.
+
 Time-outs under load
    With a 15-minute limit, the first ``wake`` run at tt and the first
    ``convert`` run at slow were stopped while nine ngspice processes shared

@@ -134,7 +134,7 @@ def wake_waveforms(run, out):
     analog.plot(time, record["vif"] * 1e3, linewidth=0.3, color="lightgrey", label="IF difference")
     analog.plot(time, np.convolve(record["vif"], kernel, mode="same") * 1e3, linewidth=0.8,
                 label="averaged over one LO period")
-    # the 0 dBm burst from 1000 ns runs off this scale, which is set for the trim steps
+    # the 0 dBm burst runs off this scale, which is set for the trim steps
     analog.set_ylim(-50, 50)
     analog.set_xlabel("time (ns)")
     analog.set_ylabel("if_p - if_n (mV)")

@@ -6,18 +6,18 @@ from .common import IF_HZ, RF_HZ, first_crossing, main_guard, report, run_folder
 from .waveform import MeasurementError, read_wrdata, tone
 
 COLUMNS = ["vif", "vrf", "ready"]
-# Coherent for 20 MHz, 2.42 GHz and 2.44 GHz; the tone starts at 880 ns in the deck
-WINDOW_START = 950e-9
-WINDOW = 200e-9
+# Coherent for 20 MHz, 2.42 GHz and 2.44 GHz; the tone starts at 815 ns in the deck
+WINDOW_START = 850e-9
+WINDOW = 100e-9
 # Neighbouring bins that share the window's coherence, for the tone check
-SIDE_BINS_HZ = (15e6, 25e6)
+SIDE_BINS_HZ = (10e6, 30e6)
 TONE_OVER_SIDES = 10.0
 
 
-def conversion_gain(record, window_start):
+def conversion_gain(record, window_start, window=WINDOW):
     """IF over RF amplitude in dB, one DFT bin each, and the IF amplitude."""
     time = record["time"]
-    stop = window_start + WINDOW
+    stop = window_start + window
     if_amplitude, _ = tone(time, record["vif"], IF_HZ, window_start, stop)
     rf_amplitude, _ = tone(time, record["vrf"], RF_HZ, window_start, stop)
     if rf_amplitude <= 0:

@@ -4,8 +4,8 @@ from .common import main_guard, report, run_folder
 from .convert import COLUMNS, conversion_gain
 from .waveform import read_wrdata
 
-# Coherent for 20 MHz, 2.42 GHz and 2.44 GHz; the RF tone starts at 100 ns in the deck
-WINDOW_START = 200e-9
+# Coherent for 20 MHz, 2.42 GHz and 2.44 GHz; the deck starts from its operating point
+WINDOW_START = 50e-9
 
 
 def main():

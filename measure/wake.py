@@ -10,18 +10,18 @@ from .waveform import MeasurementError, mean, read_wrdata
 PROBES = Path("benches/vce_probes.inc")
 COLUMNS = ["vif", "en", "ready", "strobe", "idda"]
 OFFSET_SETTLE = 20e-9
-OFFSET_WINDOW = 100e-9
+OFFSET_WINDOW = 50e-9
 RAW_WINDOW = 20e-9
 
 # Vce phases, from the fixed times of the wake deck
 # en rises at 61 ns and the first strobe comes on the clock edge at 450 ns. The burst
-# window runs on to the fall of en at 1120 ns, so that the windows cover the whole run.
+# window runs on to the fall of en at 1010 ns, so that the windows cover the whole run.
 PHASES = {
     "ramp": (0.0, 61e-9),
     "wake": (61e-9, 450e-9),
-    "search": (450e-9, 1000e-9),
-    "burst": (1000e-9, 1120e-9),
-    "shutdown": (1120e-9, None),
+    "search": (450e-9, 890e-9),
+    "burst": (890e-9, 1010e-9),
+    "shutdown": (1010e-9, None),
 }
 MEAS_LINE = re.compile(r"^\.meas\s+tran\s+(\w+)\s+max\s", re.MULTILINE | re.IGNORECASE)
 RESULT_LINE = re.compile(r"^(\w+)[ \t]*=[ \t]*(\S+)(?:[ \t]+at=[ \t]*(\S+))?", re.MULTILINE)

@@ -7,7 +7,7 @@ from measure import core
 from measure.waveform import MeasurementError
 
 
-def write_record(folder, if_amplitude, rf_amplitude, stop=400e-9):
+def write_record(folder, if_amplitude, rf_amplitude, stop=150e-9):
     time = np.arange(0, stop + 1e-12, 2e-12)
     vif = if_amplitude * np.sin(2 * np.pi * 20e6 * time) + 0.3 * np.sin(2 * np.pi * 2.42e9 * time)
     vrf = rf_amplitude * np.sin(2 * np.pi * 2.44e9 * time)
@@ -36,6 +36,6 @@ def test_core_loss_reads_negative(tmp_path, monkeypatch, capsys):
 def test_core_record_too_short_or_missing_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(MeasurementError):
         run(tmp_path, monkeypatch, capsys)
-    write_record(tmp_path, 0.1, 0.02, stop=300e-9)
+    write_record(tmp_path, 0.1, 0.02, stop=120e-9)
     with pytest.raises(MeasurementError):
         run(tmp_path, monkeypatch, capsys)

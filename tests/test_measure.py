@@ -64,7 +64,7 @@ def test_wrdata_missing_wrong_and_garbled(tmp_path):
 # convert
 
 def convert_record(if_amplitude, rf_amplitude, ready_at=800e-9):
-    time = np.arange(0, 1151e-9, 2e-12)
+    time = np.arange(0, 951e-9, 2e-12)
     return record_of(
         time,
         vif=if_amplitude * np.sin(2 * np.pi * 20e6 * time),
@@ -73,15 +73,15 @@ def convert_record(if_amplitude, rf_amplitude, ready_at=800e-9):
 
 
 def test_conversion_gain_and_function():
-    gain, functional = convert.conversion(convert_record(0.1, 0.02), 950e-9, VDDL)
+    gain, functional = convert.conversion(convert_record(0.1, 0.02), convert.WINDOW_START, VDDL)
     assert gain == pytest.approx(20 * math.log10(5), abs=0.01)
     assert functional == 1
 
 
 def test_conversion_loss_or_no_ready_is_not_functional():
-    gain, functional = convert.conversion(convert_record(0.01, 0.02), 950e-9, VDDL)
+    gain, functional = convert.conversion(convert_record(0.01, 0.02), convert.WINDOW_START, VDDL)
     assert gain == pytest.approx(-6.02, abs=0.01) and functional == 0
-    _, functional = convert.conversion(convert_record(0.1, 0.02, ready_at=2e-6), 950e-9, VDDL)
+    _, functional = convert.conversion(convert_record(0.1, 0.02, ready_at=2e-6), convert.WINDOW_START, VDDL)
     assert functional == 0
 
 
@@ -210,7 +210,7 @@ def test_probe_lines_measure_every_phase():
     measures = [line for line in lines if line.startswith(".meas")]
     assert len(measures) == 2 * len(wake.PHASES)
     assert ".meas tran ramp_vce_xdut_xleft_xq1 max v(vce_xdut_xleft_xq1) from=0n to=61n" in measures
-    assert measures[len(wake.PHASES) - 1].endswith("from=1120n")
+    assert measures[len(wake.PHASES) - 1].endswith("from=1010n")
     assert "bvce_xdut_xright_xq1 vce_xdut_xright_xq1 0 v=v(out)-v(xdut.xright.mid)" in lines
 
 
