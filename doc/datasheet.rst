@@ -192,7 +192,7 @@ source column says whether it comes from the extracted layout of the
 Gilbert core (inside the schematics of the other blocks), from the
 schematic, from the Verilog-A model or from the routed sequencer, and names
 the bench that made it. Unless a figure says otherwise, it comes from the
-CI run of ``.ci/run`` at commit 62fb75f on a clean clone. The RF and LO are driven from
+CI run of ``.ci/run`` at commit bf639cc on a clean clone. The RF and LO are driven from
 100 ohm differential sources, the LO at 2.42 GHz and 0 dBm, the RF at
 2.44 GHz and -30 dBm, into the rated IF load. Limits are the
 specification's. A dash means the figure was not taken at that corner.
@@ -270,7 +270,7 @@ specification's. A dash means the figure was not taken at that corner.
      - at most 8 mV
      - extracted core, ``wake``
    * - IF offset after calibration, ten mismatch samples
-     - worst 3.54 mV
+     - worst 3.51 mV
      - -
      - -
      - at most 8 mV
@@ -325,7 +325,7 @@ specification's. A dash means the figure was not taken at that corner.
      - extracted core, ``wake``
    * - The same at the slow corner with vdda at 3.6 V
      - -
-     - 1.272 V
+     - 1.273 V
      - -
      - at most 1.5 V
      - extracted core, ``wake``
@@ -358,7 +358,7 @@ The residual offset after calibration is the comparator's own offset plus
 up to one DAC code (about 1.7 mV), because a search driven by a sign
 comparator stops on one side of its trip point. A sample whose raw offset
 is already small can therefore come out a little larger after trim, as
-sample 1 does (1.53 mV before, 3.54 mV after).
+sample 1 does (1.53 mV before, 3.51 mV after).
 
 Power-up and power-down
 -----------------------

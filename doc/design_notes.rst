@@ -271,7 +271,12 @@ Records cut for the CPU budget
    periods), so ``calibrate`` stops at 890 ns. The ``core`` bench starts
    from its operating point and takes its gain over 50 to 150 ns. It read
    15.314, 15.459 and 15.181 dB against 15.314, 15.456 and 15.181 dB from
-   the 400 ns record, in 47 to 59 s a corner instead of about 100 s.
+   the 400 ns record, in 47 to 59 s a corner instead of about 100 s. In
+   hand runs at tt the cut ``convert`` read 15.1752 dB (15.175 dB before)
+   over 70,300 time points instead of 87,900, and the cut ``calibrate``
+   0.792068 mV (0.792072 mV) over 65,100 instead of 69,500. The next CI
+   run took 181 CPU-minutes, against 200 and 214 in the two runs before
+   the cut.
 
 Time-outs under load
    With a 15-minute limit, the first ``wake`` run at tt and the first

@@ -4,7 +4,7 @@ Design review findings
 The plan of the macro went through a design review before any circuit was
 drawn, and a second set of cases came in later from a reading of the plan.
 This page tracks each finding against the circuit as it now stands. Figures
-are from the CI run of ``.ci/run`` at commit 62fb75f, in which every
+are from the CI run of ``.ci/run`` at commit bf639cc, in which every
 whole-circuit bench simulates the extracted layout of the Gilbert core
 inside the schematics of the other blocks, unless a row says otherwise. A
 case marked *not built yet* is on the pending list, ``signoff/pending``.
@@ -31,7 +31,7 @@ Findings of the design review
        for eight cycles after ``en`` falls. The bleed is released two
        cycles after the tail has settled.
      - ``wake``, vce_max_v over the whole run: 1.175 V at tt, 1.301 V at
-       slow, 1.141 V at fast, with the shutdown phase at 1.162, 1.205 and
+       slow, 1.141 V at fast, with the shutdown phase at 1.163, 1.205 and
        1.127 V. The reset testbench's own rows wake_order and
        shutdown_order check both orders on the RTL (0 and 0). The
        self-checking sequencer bench checks both orders after each of its
@@ -44,7 +44,7 @@ Findings of the design review
        outputs, with R_L raised to 540 ohm (see the design notes).
      - ``wake``, 0 dBm burst inside the vce_max_v window. The burst phase
        reads 1.165 V at tt, 1.301 V at slow and 1.125 V at fast; at slow it
-       holds the peak of the whole run, on the quad at 1048 ns.
+       holds the peak of the whole run, on the quad at 929 ns.
    * - 3
      - A clock-gating cell keeps toggling its own clock inverters, about
        0.7 uA at 50 MHz and the fast corner.
@@ -67,9 +67,9 @@ Findings of the design review
      - degrades the CI aim
      - Sinusoidal RF and LO behind 100 ohm. The step limit was raised to
        20 ps after a comparison run (see the design notes).
-     - The slow ``convert`` run took 963 s on one thread in the CI run,
-       with all 8 cores busy (749 s in the CI run at 08e00e8). The whole of
-       CI took 2440 s and 200.0 CPU-minutes.
+     - The slow ``convert`` run took 759 s on one thread in the CI run,
+       with all 8 cores busy. The whole of CI took 2210 s and 181
+       CPU-minutes (see the README for the earlier runs).
    * - 6
      - A sign-comparator search leaves up to a whole code, and the offset
        budget used too large a load resistance.
@@ -81,7 +81,7 @@ Findings of the design review
        load in place.
      - ``wake`` offset_mv: 0.79 mV at tt, 0.73 mV at slow, 0.87 mV at
        fast. ``calibrate`` offset_mv in ten mismatch samples at tt: at most
-       3.54 mV. ``dac`` span_mv: 45.10 mV at slow, the smallest.
+       3.51 mV. ``dac`` span_mv: 45.10 mV at slow, the smallest.
 
 Cases from the second reading
 -----------------------------
@@ -165,7 +165,7 @@ Findings of the review of the drawn core, model and flow plan
      - ``wake`` on the extracted core, largest Vce of the supply ramp:
        0.963 V at tt, 1.113 V at slow, 0.835 V at fast. Over the whole run:
        1.175, 1.301 and 1.141 V, so the least margin is 199 mV. Our own row
-       vce_cold_high_supply (slow at 3.6 V): 1.272 V. The four crossings
+       vce_cold_high_supply (slow at 3.6 V): 1.273 V. The four crossings
        read 1.100 to 1.272 V (``make crossings``, see the crossings record).
    * - 9
      - A planted fault that shortens the RF pair's emitter resistors in
@@ -203,10 +203,9 @@ Findings of the review of the drawn core, model and flow plan
        samples run ``calibrate``, the ``wake`` deck cut after its offset
        window.
      - A ``wake`` run at tt took 602 s with the merged extraction and 583 s
-       with the schematic core. A ``calibrate`` sample took 382 to 420 s in
-       CI. The ``model`` bench compares the model with a 100 ns run of the
-       extracted core and its drive, and took 61 to 78 s of CPU a corner
-       in hand runs and 64 to 70 s in CI. The whole of CI took 2440 s and
-       200.0 CPU-minutes, against 1946 s and 159 CPU-minutes before the
-       model and flow benches, mostly because the machine ran slower (see
-       the README).
+       with the schematic core (hand runs). A ``calibrate`` sample took 423
+       to 505 s in CI. The ``model`` bench compares the model with a 100 ns
+       run of the extracted core and its drive, and took 64 to 70 s a
+       corner in CI. The whole of CI took 2210 s and 181 CPU-minutes, after
+       the records were cut where the LO runs and nothing is measured (see
+       the design notes and the README).

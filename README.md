@@ -38,7 +38,7 @@ the schematics of the other blocks, simulated in ngspice 45 with the kit
 models, junction areas and estimated wire loads between the blocks. The
 iip3 and model_gain rows come from the Verilog-A model, whose parameters the
 `model` bench takes from block runs at the same corner. "CI" is the run of
-`.ci/run` on a clean clone at commit 62fb75f on 2026-12-25, with an empty
+`.ci/run` on a clean clone at commit bf639cc on 2026-12-25, with an empty
 HOME. It ended SIGNOFF PASS for both `signoff/gilbert_core.toml` and
 `signoff/mixer.toml`. signoff's own tables
 say "met on the schematic" for the macro rows, because every block except
@@ -54,7 +54,7 @@ that corner.
 | gain, RF 2.44 GHz to IF 20 MHz, whole circuit | at least 10 dB | 15.18 dB | 15.31 dB | 15.06 dB | extracted core |
 | core_gain, the core with its RF input, LO buffer and bias | at least 10 dB | 15.31 dB | 15.46 dB | 15.18 dB | extracted core |
 | offset after calibration | at most 8 mV | 0.79 mV | 0.73 mV | 0.87 mV | extracted core |
-| offset_mismatch, 10 samples of `calibrate` | at most 8 mV | worst 3.54 mV (least 0.10 mV) | - | - | extracted core |
+| offset_mismatch, 10 samples of `calibrate` | at most 8 mV | worst 3.51 mV (least 0.11 mV) | - | - | extracted core |
 | ready_time | at most 1000 ns | 749.5 ns | 749.6 ns | 749.4 ns | extracted core |
 | powerdown_current, after a wake and shutdown | at most 2 uA | - | - | 0.24 uA | extracted core |
 | active_current | at most 15 mA | 8.33 mA | 7.02 mA (not judged) | 9.93 mA (not judged) | extracted core |
@@ -70,7 +70,7 @@ that corner.
 | logic_violations, routing and antenna | at most 0 | 0 | - | - | routed sequencer |
 | drift_stretch (stretch), 10 samples | at most 10 mV | worst 0.47 mV (least 0.04 mV) | - | - | extracted core |
 | iip3_stretch (stretch) | at least 5 dBm | 4.03 dBm (missed) | 3.12 dBm (missed) | 5.02 dBm | model |
-| vce_cold_high_supply (own row), slow at 3.6 V | at most 1.5 V | - | 1.272 V | - | extracted core |
+| vce_cold_high_supply (own row), slow at 3.6 V | at most 1.5 V | - | 1.273 V | - | extracted core |
 | latchup_ties, LU.b by our own script (own row) | at most 0 | 0 | - | - | drawn core |
 | wide_metal_spacing, by our own script (own row) | at most 0 | 0 | - | - | drawn core |
 | reset_state (own row) | at most 0 | 0 | - | - | RTL (Icarus) |
@@ -94,9 +94,9 @@ to 1.5 V is smallest:
 | supply ramp, `en` low | 0.963 V | 1.113 V | 0.835 V | 1.152 V |
 | wake steps | 1.175 V | 1.215 V | 1.141 V | 1.252 V |
 | search and offset window | 1.162 V | 1.205 V | 1.124 V | 1.215 V |
-| 0 dBm burst | 1.165 V | 1.301 V | 1.125 V | 1.272 V |
-| shutdown | 1.162 V | 1.205 V | 1.127 V | 1.215 V |
-| peak device | LO follower, 369 ns | quad, 1048 ns | LO follower, 368 ns | quad, 1048 ns |
+| 0 dBm burst | 1.165 V | 1.301 V | 1.125 V | 1.273 V |
+| shutdown | 1.163 V | 1.205 V | 1.127 V | 1.215 V |
+| peak device | LO follower, 369 ns | quad, 929 ns | LO follower, 368 ns | quad, 928 ns |
 
 The bias loop gain peaks at -9.3 dB (tt), -9.1 dB (slow) and -9.3 dB (fast)
 in CI, so it never reaches 0 dB and the margin row reads 180 degrees.
@@ -178,30 +178,31 @@ crossings of the specification's ranges, outside CI).
 
 ### Run time
 
-The CI run at 62fb75f took 2440 s of wall time on the 8-core machine and
-11998 s of user CPU time, which is 200.0 CPU-minutes against the budget of
-200 that lets CI land within 120 minutes on two cores. It is 640 s over
-the 30-minute aim. The macro's sign-off took 2205 s of it. Its last run,
-the `wake` run of our own row at the slow corner and 3.6 V, started
-1280 s in and ran 924 s. signoff starts the runs of a row's `at` values
-after every corner, and every other macro run had ended 1450 s in.
+The CI run at bf639cc took 2210 s of wall time on the 8-core machine and
+10849 s of user CPU time (181 CPU-minutes, against the budget of 200 that
+lets CI land within 120 minutes on two cores). That is 410 s over the
+30-minute aim. The macro's sign-off took 2017 s of it. Its last run, the
+`wake` run of our own row at the slow corner and 3.6 V, started 1188 s in
+and ran 828 s, because signoff starts the runs of a row's `at` values after
+every corner. Every other macro run had ended 1342 s in.
 
-The budget is used up mostly by a slower machine, not by the new benches.
-The model bench took 64 to 70 s a corner and the flow 80 s, and with the
-fault reruns the new work comes to about 10 CPU-minutes. The same
-`calibrate` sample deck took 382 to 420 s in the runs of 08e00e8 and
-6a4ea2c (159 and 171 CPU-minutes), 463 to 523 s in this run, and 561 s
-in a run made afterwards with one other simulation beside it. Every
-whole-circuit run is one ngspice thread of 56,000 to 98,000 time points at
-about 7 ms each, almost all of it in the device models. A step limit of
-40 ps instead of 20 ps in `calibrate` saved under 10 % of the time and
-moved the offset of a mismatch sample by 0.17 mV, so the decks keep 20 ps.
+Two earlier runs on the same day, at 62fb75f and a62047d, took 2440 s and
+2690 s of wall time and 200.0 and 214.1 CPU-minutes, and their figures agreed to the
+last digit. The machine ran slower than on earlier days: the same `calibrate`
+sample deck took 382 to 420 s in the runs of 08e00e8 and 6a4ea2c (159 and
+171 CPU-minutes), and 463 to 548 s in those two. We therefore cut the
+records where the LO runs and nothing is measured (see the design notes):
+`convert` takes its tone straight after `ready`, the offset window is
+50 ns, the `wake` burst follows that window, and the `core` bench starts
+from its operating point. In the run at bf639cc the `calibrate` samples
+took 423 to 505 s, `convert` 527 to 759 s and `wake` 676 to 919 s. The
+model bench took 64 to 70 s a corner and the flow 86 s.
 
 The merged-finger extraction costs little. A `wake` run at tt with
 `signoff sim ... --corner tt --samples 0` took 602 s with the extracted
 core and 583 s with its schematic, both on one thread while other runs
 shared the machine. The slow-corner `convert` run (design review finding 5)
-took 963 s in the CI run, read from its run folder's file times.
+took 759 s in the CI run, read from its run folder's file times.
 
 ## Layout of the repository
 
