@@ -9,6 +9,7 @@ import numpy as np
 
 from .common import (IF_HZ, LO_HZ, RF_HZ, ROOT, main_guard, report, run_folder, signoff_netlist,
                      supply, write_spiceinit)
+from . import convert
 from .waveform import MeasurementError, read_wrdata, tone
 
 MODEL_OSDI = ROOT / "build/model/mixer.osdi"
@@ -260,13 +261,12 @@ def gain_error(model_db, transistor_db):
 
 
 def conversion_gain(record, window):
-    """IF over RF pin amplitude in dB, one DFT bin each."""
+    """IF over RF pin amplitude in dB, as the convert bench measures it, and never from a missing IF tone."""
     start, stop = window
-    if_amplitude, _ = tone(record["time"], record["vif"], IF_HZ, start, stop)
-    rf_amplitude, _ = tone(record["time"], record["vrf"], RF_HZ, start, stop)
-    if rf_amplitude <= 0 or if_amplitude <= 0:
-        raise MeasurementError("no tone at the RF pins or at the IF")
-    return 20 * math.log10(if_amplitude / rf_amplitude)
+    gain_db, if_amplitude = convert.conversion_gain(record, start, stop - start)
+    if if_amplitude <= 0:
+        raise MeasurementError("no tone at the IF")
+    return gain_db
 
 
 def two_tone_levels(record, window):
