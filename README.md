@@ -196,7 +196,10 @@ records where the LO runs and nothing is measured (see the design notes):
 50 ns, the `wake` burst follows that window, and the `core` bench starts
 from its operating point. In the run at bf639cc the `calibrate` samples
 took 423 to 505 s, `convert` 527 to 759 s and `wake` 676 to 919 s. The
-model bench took 64 to 70 s a corner and the flow 86 s.
+model bench took 64 to 70 s a corner and the flow 86 s. A last run at
+3c7742c, whose only change over bf639cc is that the model bench calls the
+convert bench's gain measurement, gave the same figures in 1988 s of wall
+time and 9435 s of user time (157 CPU-minutes).
 
 The merged-finger extraction costs little. A `wake` run at tt with
 `signoff sim ... --corner tt --samples 0` took 602 s with the extracted
