@@ -6,17 +6,22 @@ PYTHON ?= python3
 CONFIG = signoff/mixer.toml
 
 COSIM_SOURCES = rtl/cal_sequencer_cosim.sv rtl/cal_sequencer.sv
+IQ_COSIM_SOURCES = rtl/cal_sequencer_iq_cosim.sv rtl/cal_sequencer.sv
 CELLS = $(wildcard cells/*.spice)
 
 .PHONY: all setup rtl model probes unit signoff test convert images plots clean
 
 all: rtl model probes
 
-rtl: build/rtl/cal_sequencer.vvp
+rtl: build/rtl/cal_sequencer.vvp build/rtl/cal_sequencer_iq.vvp
 
 build/rtl/cal_sequencer.vvp: $(COSIM_SOURCES)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s cal_sequencer_cosim -o $@ $(COSIM_SOURCES)
+
+build/rtl/cal_sequencer_iq.vvp: $(IQ_COSIM_SOURCES)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s cal_sequencer_iq_cosim -o $@ $(IQ_COSIM_SOURCES)
 
 model: build/model/mixer.osdi
 
@@ -24,12 +29,18 @@ build/model/mixer.osdi: model/mixer.va
 	mkdir -p $(@D)
 	$(OPENVAF) $< -o $@
 
-# The probe list is committed; this fails when it is stale.
+# The probe lists are committed; this fails when one is stale.
+PROBE_FILES = benches/vce_probes.inc benches/vce_probes_steps.inc benches/vce_probes_iq.inc
+
 probes:
-	mkdir -p build
-	$(PYTHON) -m measure.npn_probes $(CELLS) > build/vce_probes.inc.new
-	cmp build/vce_probes.inc.new benches/vce_probes.inc || \
-		{ echo "benches/vce_probes.inc is stale: cp build/vce_probes.inc.new benches/vce_probes.inc"; exit 1; }
+	mkdir -p build/probes
+	$(PYTHON) -m measure.npn_probes $(CELLS) > build/probes/vce_probes.inc
+	$(PYTHON) -m measure.npn_probes --phases steps $(CELLS) > build/probes/vce_probes_steps.inc
+	$(PYTHON) -m measure.npn_probes --top mixer_iq $(CELLS) > build/probes/vce_probes_iq.inc
+	for file in $(PROBE_FILES); do \
+		cmp build/probes/$$(basename $$file) $$file || \
+		{ echo "$$file is stale: cp build/probes/$$(basename $$file) $$file"; exit 1; }; \
+	done
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -40,7 +51,7 @@ signoff: rtl model layout
 
 test: all unit signoff
 
-# the sequencer through the stock OpenROAD flow into build/flow, outside sign-off
+# the sequencer at both widths through the stock OpenROAD flow into build/flow and build/flow_iq, outside sign-off
 .PHONY: flow
 flow:
 	$(PYTHON) -m measure.flow build
@@ -49,13 +60,13 @@ flow:
 setup:
 	bash .ci/install
 
-# one bench at the typical corner, while designing
+# the main bench at the typical corner: wake, calibration and a -30 dBm conversion
 convert: setup rtl layout
-	signoff sim $(CONFIG) convert --corner tt
+	signoff sim $(CONFIG) wake --corner tt
 
 # shortest bench of each block at the crossings of the specification's ranges, outside CI
 CROSSING_CORNERS = ss_cold_high,ff_hot_low,ss_passives_bcs,ff_passives_wcs
-CROSSING_BENCHES = bias dac wake powerdown
+CROSSING_BENCHES = bias dac wake powerdown iq_core
 CROSSING_JOBS ?= 4
 
 .PHONY: crossings
@@ -64,6 +75,12 @@ crossings: rtl layout
 		--samples 0 -j $(CROSSING_JOBS) --out build/crossings/macro
 	signoff sim crossings/core.toml core --corner $(CROSSING_CORNERS) \
 		-j $(CROSSING_JOBS) --out build/crossings/core
+
+# transistor two-tone runs of the macro's fixture at tt, two step limits, outside CI
+.PHONY: two_tone
+two_tone: rtl layout
+	signoff sim sweeps/two_tone.toml two_tone_5ps two_tone_2p5ps --corner tt --samples 0 \
+		--at tone_dbm=-25,-20 -j 4 --out build/sweeps/two_tone
 
 # drawn core, its extraction and the merged netlist that signoff simulates
 PYTHON_EXE ?= python3

@@ -18,7 +18,8 @@ ren_tail_b tail_b_source en_tail_b {renable}
 ren_lo lo_source en_lo {renable}
 ren_lo_b lo_b_source en_lo_b {renable}
 
-xdut en_bias en_bias_b en_tail en_tail_b en_lo en_lo_b out_tail out_cml out_ef out_rfb out_lob out_dac out_bleed out_cmp vdda 0 ptat_bias
+xdut en_bias en_bias_b en_tail en_tail_b en_lo en_lo_b out_tail out_cml out_ef out_rfb out_lob out_dac out_bleed out_cmp
++ mirror_gate mirror_cascode vdda 0 ptat_bias
 
 * consumers, diode-connected as in each block
 vm_tail out_tail load_tail 0

@@ -2,18 +2,21 @@
 
 `timescale 1ns / 1ps
 
-module cal_sequencer_reset_tb;
+module cal_sequencer_reset_tb #(
+    parameter int CHANNELS = 1
+);
 
     localparam int CASES = 64;
     localparam real HALF_PERIOD = 10.0;
+    localparam int TRIM_BITS = 6 * CHANNELS;
 
-    logic       clk = 1'b0;
-    logic       rst_n;
-    logic       en = 1'b0;
-    logic       decision = 1'b0;
-    logic       gated_clk;
-    logic       en_bias, en_bleed, en_tail, en_lo, strobe, ready, active;
-    logic [5:0] trim;
+    logic                 clk = 1'b0;
+    logic                 rst_n;
+    logic                 en = 1'b0;
+    logic [CHANNELS-1:0]  decision = '0;
+    logic                 gated_clk;
+    logic                 en_bias, en_bleed, en_tail, en_lo, strobe, ready, active;
+    logic [TRIM_BITS-1:0] trim;
 
     int unsigned seed = 1;
     int unknowns = 0;
@@ -24,7 +27,7 @@ module cal_sequencer_reset_tb;
     // clock gate of the macro, a kit and2 fed by en or active
     assign gated_clk = clk & (en | active);
 
-    cal_sequencer dut (
+    cal_sequencer #(.CHANNELS(CHANNELS)) dut (
         .clk(gated_clk),
         .rst_n,
         .en,
@@ -41,12 +44,12 @@ module cal_sequencer_reset_tb;
 
     always #(HALF_PERIOD) clk = ~clk;
 
-    function automatic logic [12:0] outputs();
+    function automatic logic [TRIM_BITS+6:0] outputs();
         return {en_bias, en_bleed, en_tail, en_lo, strobe, ready, active, trim};
     endfunction
 
     task automatic check_known(input string where);
-        logic [12:0] sampled;
+        logic [TRIM_BITS+6:0] sampled;
 
         sampled = outputs();
         if ($isunknown(sampled)) begin
@@ -58,7 +61,7 @@ module cal_sequencer_reset_tb;
     task automatic check_idle(input string where);
         check_known(where);
         if ({en_bias, en_bleed, en_tail, en_lo, strobe, ready, active} !== 7'b0
-            || trim !== 6'b100000) begin
+            || trim !== {CHANNELS{6'b100000}}) begin
             reset_errors++;
             $display("not idle %b %s at %0t", outputs(), where, $time);
         end
@@ -79,7 +82,7 @@ module cal_sequencer_reset_tb;
         dut.en_lo = 1'($urandom(seed));
         dut.strobe = 1'($urandom(seed));
         dut.active = 1'($urandom(seed));
-        dut.trim = 6'($urandom(seed));
+        dut.trim = TRIM_BITS'($urandom(seed));
     endtask
 
     // wake, search and power-down, with en dropped at cycle drop_at (0 runs to ready)
@@ -95,7 +98,7 @@ module cal_sequencer_reset_tb;
         while (!(ready === 1'b1) && cycles < 60 && !(drop_at > 0 && cycles == drop_at)) begin
             @(negedge clk);
             cycles++;
-            decision = 1'($urandom(seed));
+            decision = CHANNELS'($urandom(seed));
             check_known("during wake");
             if (en_bleed === 1'b1) bleed_seen = 1;
             if (en_tail === 1'b1 && !tail_seen) begin

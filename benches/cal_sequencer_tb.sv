@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module cal_sequencer_tb;
+module cal_sequencer_tb #(
+    parameter int CHANNELS = 1
+);
 
     import cal_sequencer_pkg::*;
 
@@ -14,7 +16,7 @@ module cal_sequencer_tb;
     localparam int  HOLD_CYCLES = 4;
     localparam int  CODE_UV = 1500;
     localparam int  HALF_RANGE_UV = CODE_UV * 63 / 2;
-    localparam logic [5:0] MID_SCALE = 6'b100000;
+    localparam logic [6*CHANNELS-1:0] MID_SCALE = {CHANNELS{6'b100000}};
 
     // states en can drop in: WAKE counts 1 to 16, SEARCH bits 5 to 0 in phases 0 to 2, DONE
     localparam int POINTS = 35;
@@ -27,15 +29,16 @@ module cal_sequencer_tb;
     localparam int STROBE = 1;
     localparam int ACTIVE = 0;
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       en = 1'b0;
-    logic       gate_open;
-    logic       gated_clk;
-    logic       decision;
-    logic       en_bias, en_bleed, en_tail, en_lo, strobe, ready, active;
-    logic [5:0] trim;
-    int         offset_uv = 0;
+    logic                  clk = 1'b0;
+    logic                  rst_n = 1'b0;
+    logic                  en = 1'b0;
+    logic                  gate_open;
+    logic                  gated_clk;
+    logic [CHANNELS-1:0]   decision;
+    logic                  en_bias, en_bleed, en_tail, en_lo, strobe, ready, active;
+    logic [6*CHANNELS-1:0] trim;
+    int                    offset_uv [CHANNELS];
+    int                    sweep_uv [$];
 
     int unsigned seed = 1;
     int  shown = 40;
@@ -56,7 +59,7 @@ module cal_sequencer_tb;
     assign gate_open = en | active;
     assign gated_clk = clk & gate_open;
 
-    cal_sequencer dut (
+    cal_sequencer #(.CHANNELS(CHANNELS)) dut (
         .clk(gated_clk),
         .rst_n,
         .en,
@@ -71,16 +74,19 @@ module cal_sequencer_tb;
         .trim
     );
 
-    mixer_offset_model #(.HALF_CODE_UV(CODE_UV / 2)) mixer (
-        .en_bias,
-        .en_bleed,
-        .en_tail,
-        .en_lo,
-        .strobe,
-        .trim,
-        .offset_uv,
-        .decision
-    );
+    // one offset path per channel, each deciding from its own trim and offset
+    for (genvar channel = 0; channel < CHANNELS; channel++) begin : channels
+        mixer_offset_model #(.HALF_CODE_UV(CODE_UV / 2)) mixer (
+            .en_bias,
+            .en_bleed,
+            .en_tail,
+            .en_lo,
+            .strobe,
+            .trim(trim[6 * channel +: 6]),
+            .offset_uv(offset_uv[channel]),
+            .decision(decision[channel])
+        );
+    end
 
     always #(HALF_PERIOD) clk = ~clk;
 
@@ -121,14 +127,46 @@ module cal_sequencer_tb;
     // above its trip point, so it ends on the largest code that still leaves
     // the difference positive, between zero and one code above the trip point.
     // Below the DAC's range that is code 0, above it code 63.
-    function automatic logic [5:0] expected_trim();
+    function automatic logic [5:0] expected_code(input int offset);
         for (int code = 63; code > 0; code--)
-            if (mixer.difference_uv(6'(code)) > 0) return 6'(code);
+            if (channels[0].mixer.difference_uv(offset, 6'(code)) > 0) return 6'(code);
         return 6'd0;
+    endfunction
+
+    function automatic logic [6*CHANNELS-1:0] expected_trim();
+        logic [6*CHANNELS-1:0] expected;
+
+        for (int channel = 0; channel < CHANNELS; channel++)
+            expected[6 * channel +: 6] = expected_code(offset_uv[channel]);
+        return expected;
     endfunction
 
     function automatic int random_offset_uv();
         return int'($urandom(seed) % 120001) - 60000;
+    endfunction
+
+    task automatic random_offsets();
+        for (int channel = 0; channel < CHANNELS; channel++)
+            offset_uv[channel] = random_offset_uv();
+    endtask
+
+    // codes of a trim word, channel 0 first
+    function automatic string codes(input logic [6*CHANNELS-1:0] word);
+        string text;
+
+        text = $sformatf("%0d", word[5:0]);
+        for (int channel = 1; channel < CHANNELS; channel++)
+            text = $sformatf("%s/%0d", text, word[6 * channel +: 6]);
+        return text;
+    endfunction
+
+    function automatic string offsets();
+        string text;
+
+        text = $sformatf("%0d", offset_uv[0]);
+        for (int channel = 1; channel < CHANNELS; channel++)
+            text = $sformatf("%s/%0d", text, offset_uv[channel]);
+        return $sformatf("%s uV", text);
     endfunction
 
     // en edge times within the clock period, never on a clock edge
@@ -174,7 +212,7 @@ module cal_sequencer_tb;
 
     // Icarus misreads $isunknown on an expression, so the outputs are copied first.
     always @(negedge clk) begin
-        logic [12:0] outputs;
+        logic [6+6*CHANNELS:0] outputs;
 
         outputs = {sampled(), ready, trim};
         monitor_check(!$isunknown(outputs), "unknown outputs");
@@ -251,14 +289,16 @@ module cal_sequencer_tb;
     endtask
 
     task automatic expect_ready(input string where);
-        logic [5:0] expected, found;
+        logic [6*CHANNELS-1:0] expected, found;
 
         expected = expected_trim();
         found = trim;
-        check(found === expected, $sformatf("trim %0d, not %0d, for %0d uV %s", found, expected, offset_uv, where));
+        check(found === expected, $sformatf("trim %s, not %s, for %s %s", codes(found), codes(expected),
+                                            offsets(), where));
         repeat (HOLD_CYCLES) @(negedge clk);
         check(ready === 1'b1 && trim === found && sampled() === 6'b101101,
-              $sformatf("ready %b, trim %0d and outputs %b moved after ready %s", ready, trim, sampled(), where));
+              $sformatf("ready %b, trim %s and outputs %b moved after ready %s", ready, codes(trim), sampled(),
+                        where));
     endtask
 
     // ordered power-down, called as en falls
@@ -291,11 +331,12 @@ module cal_sequencer_tb;
                 check(!previous[TAIL], $sformatf("bias core off before the tail %s", where));
             if (falls[ACTIVE])
                 check(now === 6'b0 && trim === MID_SCALE,
-                      $sformatf("active fell with outputs %b and trim %0d %s", now, trim, where));
+                      $sformatf("active fell with outputs %b and trim %s %s", now, codes(trim), where));
             previous = now;
         end
         check(sampled() === 6'b0 && ready === 1'b0 && trim === MID_SCALE,
-              $sformatf("outputs %b, trim %0d, %0d edges after en fell %s", sampled(), trim, DOWN_EDGES, where));
+              $sformatf("outputs %b, trim %s, %0d edges after en fell %s", sampled(), codes(trim), DOWN_EDGES,
+                        where));
         check(gate_edges - edges == open_cycles,
               $sformatf("%0d of %0d clock edges through the open gate %s", gate_edges - edges, open_cycles, where));
 
@@ -314,9 +355,19 @@ module cal_sequencer_tb;
 
     // cases
 
-    task automatic offsets_case(input int offset);
+    // Each channel takes the sweep at its own place in the list, so two
+    // channels never read mirrored offsets and a swapped or inverted channel
+    // shows.
+    task automatic sweep_case(input int index);
         cases++;
-        offset_uv = offset;
+        for (int channel = 0; channel < CHANNELS; channel++)
+            offset_uv[channel] = sweep_uv[(index + channel * sweep_uv.size() / CHANNELS) % sweep_uv.size()];
+        full_cycle("in the offset sweep");
+    endtask
+
+    task automatic random_case();
+        cases++;
+        random_offsets();
         full_cycle("in the offset sweep");
     endtask
 
@@ -325,7 +376,7 @@ module cal_sequencer_tb;
         int  point;
 
         cases++;
-        offset_uv = random_offset_uv();
+        random_offsets();
         raise_en(rise_phase);
         fall_at = $realtime - rise_phase + cycles * PERIOD + fall_phase;
         #(fall_at - $realtime);
@@ -338,7 +389,7 @@ module cal_sequencer_tb;
 
     task automatic pulse_case(input real start_phase, input real width, input real gap);
         cases++;
-        offset_uv = random_offset_uv();
+        random_offsets();
         raise_en(start_phase);
         #(width) en = 1'b0;
         if (gap > 0.0) begin
@@ -353,7 +404,7 @@ module cal_sequencer_tb;
         string where;
 
         cases++;
-        offset_uv = random_offset_uv();
+        random_offsets();
         where = $sformatf("with en rising at %0.2f ns and falling at %0.2f ns of the period",
                           rise_phase, fall_phase);
         raise_en(rise_phase);
@@ -371,7 +422,7 @@ module cal_sequencer_tb;
         string where;
 
         cases++;
-        offset_uv = random_offset_uv();
+        random_offsets();
         where = $sformatf("after rst_n at %s%s", point_name(point), keep_en ? "" : " with en low");
         raise_en(random_phase());
         cycles = 0;
@@ -386,7 +437,7 @@ module cal_sequencer_tb;
         if (!keep_en) #(3.0) en = 1'b0;
         #(SETTLE);
         check(sampled() === 6'b0 && ready === 1'b0 && trim === MID_SCALE && dut.en_sync === 1'b0,
-              $sformatf("outputs %b, trim %0d under reset", sampled(), trim));
+              $sformatf("outputs %b, trim %s under reset", sampled(), codes(trim)));
         repeat (2) @(negedge clk);
 
         wait_for_phase(4.0);
@@ -410,7 +461,7 @@ module cal_sequencer_tb;
         string where;
 
         cases++;
-        offset_uv = random_offset_uv();
+        random_offsets();
         where = $sformatf("after a %0.2f ns en glitch %0d cycles into the wake", width, cycles);
         raise_en(random_phase());
         #(cycles * PERIOD);
@@ -452,16 +503,15 @@ module cal_sequencer_tb;
         // every code boundary, exactly and 1 uV either side, every mid-code and beyond the range
         begin_group();
         for (int code = 0; code <= 64; code++) begin
-            offsets_case(CODE_UV * code - HALF_RANGE_UV - 1);
-            offsets_case(CODE_UV * code - HALF_RANGE_UV);
-            offsets_case(CODE_UV * code - HALF_RANGE_UV + 1);
-            if (code < 64) offsets_case(CODE_UV * code - HALF_RANGE_UV + CODE_UV / 2);
+            sweep_uv.push_back(CODE_UV * code - HALF_RANGE_UV - 1);
+            sweep_uv.push_back(CODE_UV * code - HALF_RANGE_UV);
+            sweep_uv.push_back(CODE_UV * code - HALF_RANGE_UV + 1);
+            if (code < 64) sweep_uv.push_back(CODE_UV * code - HALF_RANGE_UV + CODE_UV / 2);
         end
-        foreach (widths[index]) offsets_case(random_offset_uv());
-        offsets_case(-200000);
-        offsets_case(-60000);
-        offsets_case(60000);
-        offsets_case(200000);
+        foreach (sweep_uv[index]) sweep_case(index);
+        foreach (widths[index]) random_case();
+        sweep_uv = '{-200000, -60000, 60000, 200000};
+        foreach (sweep_uv[index]) sweep_case(index);
         end_group("offsets");
 
         begin_group();

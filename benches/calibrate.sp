@@ -14,7 +14,7 @@ xdut vdda vddl 0 rf_p rf_n lo_p lo_n if_p if_n clk en rst_n ready trim0 trim1 tr
 cready ready 0 10f
 
 * The offset window closes near 880 ns, 70 ns after ready
-.options method=gear
+.options method=gear klu
 .save v(if_p) v(if_n) v(en) v(ready) v(xdut.strobe) i(vdda)
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ ren_lo_b en_b_s en_lo_b 2k
 
 * drive blocks
 xbias en_bias en_bias_b en_tail en_tail_b en_lo en_lo_b bias_tail bias_cml bias_ef bias_rfb
-+ bias_lob bias_dac bias_bleed bias_cmp vdda 0 ptat_bias
++ bias_lob bias_dac bias_bleed bias_cmp mirror_gate mirror_cascode vdda 0 ptat_bias
 xrf rf_p rf_n rfb_p rfb_n bias_rfb en_bias vdda 0 rf_input
 xlo lo_p lo_n lob_p lob_n bias_cml bias_ef bias_lob vdda 0 lo_buffer
 xcore rfb_p rfb_n lob_p lob_n if_p if_n bias_tail vdda 0 gilbert_core
@@ -56,7 +56,7 @@ cw_if_n if_n 0 40f
 cw_if_pn if_p if_n 5f
 
 * reltol at 1e-4: with the default the bias core stalled on a too-small step at the fast corner
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(if_p) v(if_n) v(rf_p) v(rf_n)

@@ -9,6 +9,15 @@ dac: offset DAC half-ranges about mid-scale, codes through kit buffers and level
 
 .include benches/trim_fixture.inc
 
+* RF and LO idle
+rlo_p lo_p 0 50
+rlo_n lo_n 0 50
+rrf_p rf_p 0 50
+rrf_n rf_n 0 50
+
+* comparator bias load
+xm_cmp bias_cmp bias_cmp 0 0 sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
 * codes: 32 until 300 ns, 0 until 500 ns, 63 until 700 ns
 vt5 t5_s 0 pwl(0 {vddl} 300n {vddl} 300.1n 0 500n 0 500.1n {vddl})
 vt4 t4_s 0 pwl(0 0 500n 0 500.1n {vddl})

@@ -1,4 +1,4 @@
-* Supplies, clock, reset, LO and IF load of the whole-macro benches (wake, convert, powerdown).
+* Supplies, clock, reset, LO and IF load of the whole-macro benches (wake, wake_steps, calibrate, powerdown).
 * Each deck adds its own en, RF and analysis around this.
 
 * supplies rise with rst_n held low

@@ -25,10 +25,10 @@ module mixer_offset_model #(
     // IF difference (if_p minus if_n) in uV. A set bit k sinks 2^k units from
     // if_p and a clear one from if_n, so one code moves the difference by two
     // units and mid-scale (31.5) leaves the raw offset.
-    function automatic int difference_uv(input logic [5:0] code);
+    function automatic int difference_uv(input int offset, input logic [5:0] code);
         int difference;
 
-        difference = offset_uv;
+        difference = offset;
         for (int index = 0; index < 6; index++)
             difference += code[index] ? -(HALF_CODE_UV << index) : (HALF_CODE_UV << index);
         return difference;
@@ -46,7 +46,7 @@ module mixer_offset_model #(
             || $realtime - steady_since < SETTLE_TIME + LATCH_DELAY)
             decision = 1'bx;
         else
-            decision = difference_uv(trim) > 0;
+            decision = difference_uv(offset_uv, trim) > 0;
     end
 
 endmodule

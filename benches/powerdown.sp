@@ -14,7 +14,7 @@ xdut vdda vddl 0 rf_p rf_n lo_p lo_n if_p if_n clk en rst_n ready trim0 trim1 tr
 cready ready 0 10f
 
 * reltol is left at its default and the step at 20 ps: a 400 ns run matched the tighter settings within 2 uV on the IF and took half the time
-.options method=gear
+.options method=gear klu
 .control
 set num_threads=1
 save v(en) i(vdda) i(vddl)

@@ -1,4 +1,4 @@
-* Core, bias and DAC with LO and RF idle; trim inputs t0..t5 on vddl
+* Core, bias and DAC; trim inputs t0..t5 on vddl, RF and LO ports left to the deck
 * supplies rise first, enables follow
 vdda vdda 0 pwl(0 0 40n {vdd})
 vddl vddl 0 pwl(0 0 40n {vddl})
@@ -28,21 +28,15 @@ xup2 k2 trim2 trim2_b vdda vddl 0 level_up
 xup1 k1 trim1 trim1_b vdda vddl 0 level_up
 xup0 k0 trim0 trim0_b vdda vddl 0 level_up
 
-* core with LO and RF idle
+* core
 xbias en_bias en_bias_b en_tail en_tail_b en_lo en_lo_b bias_tail bias_cml bias_ef bias_rfb
-+ bias_lob bias_dac bias_bleed bias_cmp vdda 0 ptat_bias
++ bias_lob bias_dac bias_bleed bias_cmp mirror_gate mirror_cascode vdda 0 ptat_bias
 xrf rf_p rf_n rfb_p rfb_n bias_rfb en_bias vdda 0 rf_input
 xlo lo_p lo_n lob_p lob_n bias_cml bias_ef bias_lob vdda 0 lo_buffer
 xcore rfb_p rfb_n lob_p lob_n if_p if_n bias_tail vdda 0 gilbert_core
 xclamp if_p if_n 0 if_clamp
 xdac trim0 trim1 trim2 trim3 trim4 trim5 trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b
 + en_bleed bias_dac bias_bleed if_p if_n vdda 0 offset_dac
-rlo_p lo_p 0 50
-rlo_n lo_n 0 50
-rrf_p rf_p 0 50
-rrf_n rf_n 0 50
-* comparator bias load
-xm_cmp bias_cmp bias_cmp 0 0 sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * IF load
 cl_p if_p 0 1p

@@ -10,7 +10,7 @@ xclamp if_p if_n vss if_clamp
 
 * bias
 xbias en_bias en_bias_b en_tail en_tail_b en_lo en_lo_b bias_tail bias_cml bias_ef bias_rfb
-+ bias_lob bias_dac bias_bleed bias_cmp vdda vss ptat_bias
++ bias_lob bias_dac bias_bleed bias_cmp mirror_gate mirror_cascode vdda vss ptat_bias
 
 * calibration
 xdac trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5

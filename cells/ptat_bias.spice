@@ -1,5 +1,6 @@
 * PTAT bias core with start-up, power-down and switched current outputs
-.subckt ptat_bias en_bias en_bias_b en_tail en_tail_b en_lo en_lo_b out_tail out_cml out_ef out_rfb out_lob out_dac out_bleed out_cmp vdda vss
+.subckt ptat_bias en_bias en_bias_b en_tail en_tail_b en_lo en_lo_b out_tail out_cml out_ef out_rfb out_lob out_dac out_bleed out_cmp
++ pgate pcasc vdda vss
 
 * PMOS mirror, 5 uA per 2 um finger
 xm_p_left mid_left pgate vdda vdda sg13_hv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 8 fingers, 40 uA

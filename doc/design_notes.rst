@@ -278,6 +278,44 @@ Records cut for the CPU budget
    run took 181 CPU-minutes, against 200 and 214 in the two runs before
    the cut.
 
+Conversion folded into the wake run
+   ``convert`` repeated the first 815 ns of ``wake`` at every corner only
+   to add a -30 dBm tone. The tone now starts at 885 ns in ``wake``, after
+   the offset window, and the gain is taken over 920 to 1020 ns. The 0 dBm
+   burst follows from 1020 to 1120 ns and ``en`` falls at 1140 ns, so the
+   run is 1320 ns instead of 1190 ns and the function and gain rows read
+   ``wake``. The function check asks that ``ready`` holds through the gain
+   window, since it now falls with ``en`` later in the same record. A hand
+   run at tt (``signoff sim signoff/mixer.toml wake --corner tt``) read
+   15.1768 dB and function 1, against 15.18 dB from ``convert`` in CI at
+   3c7742c, and 0.792 mV, 749.46 ns, 8.331 mA and 1.1754 V, which are the
+   earlier ``wake`` figures to the digits the README gives.
+
+KLU
+   Each transient deck was run with Sparse 1.3 and with KLU at one corner,
+   one thread each, while other runs shared the machine. The figures agreed
+   to the last printed digit except one Vce phase (1.16468 against
+   1.16465 V) and a comparator trip point of 8e-9 mV: ``wake`` at tt took
+   666 s against 645 s, ``powerdown`` at fast 278 s against 260 s,
+   ``wake_steps`` at slow and 3.6 V 285 s against 215 s, ``core`` 35 s
+   against 33 s, ``drift`` 65 s against 58 s and ``model`` 64 s against
+   60 s. ``calibrate`` had given the same figures with KLU in an earlier
+   side-by-side run. These decks now ask for KLU. ``bias`` and ``dac``
+   run in seconds and stay on Sparse, and so does every ``.noise`` run,
+   which KLU breaks.
+
+Cold high-supply record
+   The row vce_cold_high_supply ran the whole ``wake`` record at slow and
+   3.6 V, which signoff starts after every corner, so it set the wall time
+   of CI (about 830 s from 1190 s in). Only the ramp and the wake steps
+   move with the supply level, because the quad's Vce in the search and the
+   burst is referred to vdda (1.273 V at 3.6 V against 1.301 V at 3.0 V
+   in CI at 3c7742c). The row now reads ``wake_steps``: the supply ramp,
+   the wake steps, ``en`` dropped at 460 ns after the first trial, and the
+   shutdown, stopped at 660 ns. At slow and 3.6 V it read 1.2516 V (ramp
+   1.1523 V, wake 1.2516 V, shutdown 1.2151 V) in 215 s, against 1.252 V
+   for the wake steps of the whole record.
+
 Time-outs under load
    With a 15-minute limit, the first ``wake`` run at tt and the first
    ``convert`` run at slow were stopped while nine ngspice processes shared
@@ -382,6 +420,12 @@ Singular matrix in gmin stepping
    At fast the clamp sweep prints a singular-matrix warning inside gmin
    stepping and then converges. It no longer counts as a failed run, while
    errors, aborts, too-small steps and non-convergence still do.
+
+Error pattern of the block runs
+   The model bench failed a block run on any log that held "rror". Once
+   ``ptat_bias`` brought out its mirror gates, the nets ``mirror_gate``
+   and ``mirror_cascode`` in a printed operating point matched it. The
+   pattern now asks for the word "error".
 
 Two-tone levels
    At -30 and -20 dBm a tone the IF peaks near 0.6 V, where the clamp

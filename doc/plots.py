@@ -14,9 +14,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.common import IF_HZ, LO_HZ, RF_HZ  # noqa: E402
-from measure.convert import COLUMNS as CONVERT_COLUMNS, WINDOW, WINDOW_START  # noqa: E402
+from measure.convert import WINDOW  # noqa: E402
 from measure.waveform import MeasurementError, read_wrdata, resample  # noqa: E402
-from measure.wake import COLUMNS as WAKE_COLUMNS  # noqa: E402
+from measure.wake import COLUMNS as WAKE_COLUMNS, GAIN_WINDOW_START  # noqa: E402
 
 FIGURE_SIZE = (6.0, 3.6)
 DPI = 110
@@ -33,10 +33,11 @@ def save(figure, path):
 
 
 def if_spectrum(run, out):
-    record = read_wrdata(run / "convert" / "tt" / "convert.dat", CONVERT_COLUMNS)
+    record = read_wrdata(run / "wake" / "tt" / "wake.dat", WAKE_COLUMNS)
     step = 2.5e-12
     points = int(round(WINDOW / step))
-    _, samples = resample(record["time"], record["vif"], WINDOW_START, WINDOW_START + WINDOW, points)
+    _, samples = resample(record["time"], record["vif"], GAIN_WINDOW_START, GAIN_WINDOW_START + WINDOW,
+                          points)
     spectrum = 2.0 / points * np.abs(np.fft.rfft(samples))
     frequency = np.fft.rfftfreq(points, step)
     keep = (frequency > 0) & (frequency <= 6e9)
@@ -126,7 +127,8 @@ def wake_waveforms(run, out):
     for offset, name in enumerate(("en", "strobe", "ready")):
         logic.plot(time, record[name] + 1.5 * (2 - offset), linewidth=0.8, label=name)
     logic.set_yticks([3.0 + 0.6, 1.5 + 0.6, 0.6], ["en", "strobe", "ready"])
-    logic.set_title("Wake-up, calibration, RF burst and power-down, typical corner", fontsize=9)
+    logic.set_title("Wake-up, calibration, -30 dBm tone, 0 dBm burst and power-down, typical corner",
+                    fontsize=9)
 
     # LO residue swamps the trim steps, so the IF difference is averaged over whole LO periods
     span = max(1, int(round(1 / LO_HZ / np.median(np.diff(record["time"])))))

@@ -1,12 +1,17 @@
 #!/bin/sh
 # Stock ORFS flow on cal_sequencer, then routed timing at each corner
-# usage: flow/run_flow.sh WORK
+# usage: flow/run_flow.sh WORK [CHANNELS]
 set -eu
 
-if [ $# -ne 1 ]; then
-    echo "usage: $0 WORK" >&2
+if [ $# -lt 1 ] || [ $# -gt 2 ]; then
+    echo "usage: $0 WORK [CHANNELS]" >&2
     exit 2
 fi
+channels=${2:-1}
+case $channels in
+    [1-9]) ;;
+    *) echo "CHANNELS must be a number from 1 to 9, not $channels" >&2; exit 2 ;;
+esac
 : "${FLOW_HOME:?FLOW_HOME must name the ORFS flow folder}"
 
 flow_dir=$(cd "$(dirname "$0")" && pwd)
@@ -23,7 +28,8 @@ cp "$flow_dir/../rtl/cal_sequencer.sv" "$work/src/"
 
 # Two threads keep the flow inside its share of the machine.
 make -C "$FLOW_HOME" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work" \
-    VERILOG_FILES="$work/src/cal_sequencer.sv" NUM_CORES="${FLOW_THREADS:-2}" finish \
+    VERILOG_FILES="$work/src/cal_sequencer.sv" VERILOG_TOP_PARAMS="CHANNELS $channels" \
+    NUM_CORES="${FLOW_THREADS:-2}" finish \
     > "$work/flow.log" 2>&1 || {
     echo "the ORFS flow failed, see $work/flow.log" >&2
     exit 1

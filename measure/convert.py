@@ -1,13 +1,12 @@
-"""Conversion gain of the convert bench, from its wrdata record."""
+"""Conversion gain and the function check, from a record of the IF and RF differences."""
 
 import math
 
-from .common import IF_HZ, RF_HZ, first_crossing, main_guard, report, run_folder, supply
-from .waveform import MeasurementError, read_wrdata, tone
+from .common import IF_HZ, RF_HZ, first_crossing
+from .waveform import MeasurementError, tone
 
-COLUMNS = ["vif", "vrf", "ready"]
-# Coherent for 20 MHz, 2.42 GHz and 2.44 GHz; the tone starts at 815 ns in the deck
-WINDOW_START = 850e-9
+COLUMNS = ["vif", "vrf"]
+# Coherent for 20 MHz, 2.42 GHz and 2.44 GHz
 WINDOW = 100e-9
 # Neighbouring bins that share the window's coherence, for the tone check
 SIDE_BINS_HZ = (10e6, 30e6)
@@ -26,27 +25,28 @@ def conversion_gain(record, window_start, window=WINDOW):
     return gain_db, if_amplitude
 
 
-def conversion(record, window_start, vddl):
-    """Gain in dB and the functional flag (1 when ready rose and the IF tone is clean)."""
+def clean_tone(record, window_start, if_amplitude):
+    """True when the IF tone stands well above its neighbouring bins."""
     time = record["time"]
     stop = window_start + WINDOW
-    gain_db, if_amplitude = conversion_gain(record, window_start)
     sides = max(tone(time, record["vif"], f, window_start, stop)[0] for f in SIDE_BINS_HZ)
+    return if_amplitude > TONE_OVER_SIDES * sides
+
+
+def ready_held(record, vddl, until):
+    """True when ready rose and stayed high up to `until`."""
+    time = record["time"]
     try:
         ready_at = first_crossing(time, record["ready"], vddl / 2)
-        ready_held = bool(record["ready"][time >= ready_at][1:].min() > vddl / 2)
     except MeasurementError:
-        ready_held = False
-    clean = if_amplitude > TONE_OVER_SIDES * sides
-    functional = int(ready_held and clean and gain_db > 0)
+        return False
+    held = record["ready"][(time > ready_at) & (time <= until)]
+    return bool(held.size and held.min() > vddl / 2)
+
+
+def conversion(record, window_start, vddl):
+    """Gain in dB and the functional flag (1 when ready held through the window and the IF tone is clean)."""
+    gain_db, if_amplitude = conversion_gain(record, window_start)
+    held = ready_held(record, vddl, window_start + WINDOW)
+    functional = int(held and clean_tone(record, window_start, if_amplitude) and gain_db > 0)
     return gain_db, functional
-
-
-def main():
-    record = read_wrdata(run_folder() / "convert.dat", COLUMNS)
-    gain_db, functional = conversion(record, WINDOW_START, supply("SIGNOFF_VDDL"))
-    report({"gain_db": gain_db, "functional": functional})
-
-
-if __name__ == "__main__":
-    main_guard(main)

@@ -50,8 +50,13 @@ def deck(header, netlist, vddl):
 .include {netlist}
 .include {ROOT}/benches/trim_fixture.inc
 {sources}
+rlo_p lo_p 0 50
+rlo_n lo_n 0 50
+rrf_p rf_p 0 50
+rrf_n rf_n 0 50
+xm_cmp bias_cmp bias_cmp 0 0 sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 vlo_static xlo.lo_in_p xlo.lo_in_n dc 0
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set vddl = {vddl}

@@ -1,4 +1,4 @@
-"""Stock OpenROAD flow on the calibration sequencer: routed slack at the slow and fast corners, and violations."""
+"""Stock OpenROAD flow on the calibration sequencer at one and two channels: routed slack and violations."""
 
 import math
 import re
@@ -14,6 +14,9 @@ FLOW_SCRIPT = ROOT / "flow" / "run_flow.sh"
 RTL = ROOT / "rtl" / "cal_sequencer.sv"
 DESIGN = Path("ihp-sg13g2/cal_sequencer/base")
 CORNERS = ["slow", "fast"]
+
+# channels, work folder and figure prefix of each width
+WIDTHS = [(1, "flow", ""), (2, "flow_iq", "iq_")]
 
 CORNER_LINE = re.compile(r"^corner (\S+)$", re.MULTILINE)
 WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)$", re.MULTILINE)
@@ -135,19 +138,37 @@ def figures(work):
     return result
 
 
+def start_flow(work, channels):
+    return subprocess.Popen([str(FLOW_SCRIPT), str(work), str(channels)], cwd=ROOT,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else run_folder()
-    work = folder / "flow"
-    # the flow always starts afresh, so no report of an older RTL is read
-    if work.exists():
-        shutil.rmtree(work)
 
-    run = subprocess.run([str(FLOW_SCRIPT), str(work)], cwd=ROOT, capture_output=True, text=True)
-    if run.returncode != 0:
-        raise MeasurementError(f"the flow failed: {run.stderr.strip()}")
-    if read(work / "src" / RTL.name) != read(RTL):
-        raise MeasurementError(f"{RTL.name} changed while the flow ran")
-    report(figures(work))
+    # both widths at once, two threads each
+    runs = []
+    for channels, name, prefix in WIDTHS:
+        work = folder / name
+        # the flow always starts afresh, so no report of an older RTL is read
+        if work.exists():
+            shutil.rmtree(work)
+        runs.append((channels, work, prefix, start_flow(work, channels)))
+
+    failed = []
+    for channels, work, prefix, run in runs:
+        _, errors = run.communicate()
+        if run.returncode != 0:
+            failed.append(f"the flow at {channels} channels failed: {errors.strip()}")
+    if failed:
+        raise MeasurementError("; ".join(failed))
+
+    result = {}
+    for channels, work, prefix, run in runs:
+        if read(work / "src" / RTL.name) != read(RTL):
+            raise MeasurementError(f"{RTL.name} changed while the flow ran")
+        result.update({prefix + name: value for name, value in figures(work).items()})
+    report(result)
 
 
 if __name__ == "__main__":

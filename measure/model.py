@@ -287,7 +287,7 @@ vdda vdda 0 {vdd}
 ven en 0 {vdd}
 ven_b en_b 0 0
 xbias en en_b en en_b en en_b bias_tail bias_cml bias_ef bias_rfb bias_lob bias_dac bias_bleed bias_cmp
-+ vdda 0 ptat_bias
++ mirror_gate mirror_cascode vdda 0 ptat_bias
 """
 
 # the bias outputs that no block here takes, into their consumers' reference devices
@@ -467,7 +467,7 @@ def lo_deck(header, netlist):
     return head("model blocks: LO buffer into the quad bases", header, netlist, IDLE_OUTPUTS) + CORE + LO_DRIVE + f"""
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(lob_p) v(lob_n)
@@ -488,7 +488,7 @@ vrf_n rf_s_n 0 sin(0 {-amplitude:.6g} {RF_HZ:g})
 rrf_p rf_s_p rf_p 50
 rrf_n rf_s_n rf_n 50
 * reltol at 1e-4 as in the core bench, where the default stalled the bias at the fast corner
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(if_p) v(if_n) v(rf_p) v(rf_n)
@@ -566,12 +566,22 @@ def simulate(folder, name, deck):
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
-    # a singular matrix inside gmin stepping is recovered and leaves no trace in the result
-    failed = re.search(r"rror|aborted|too small|no convergence", log, re.IGNORECASE)
-    if run.returncode != 0 or failed:
-        reason = failed.group(0) if failed else f"exit {run.returncode}"
+    reason = run_failure(log, run.returncode)
+    if reason:
         raise MeasurementError(f"ngspice {name} failed ({reason}), see {folder / (name + '.log')}")
     return run.stdout
+
+
+def run_failure(log, returncode):
+    """Why an ngspice run failed, or None.
+
+    A singular matrix inside gmin stepping is recovered and leaves no trace in the result.
+    Node names such as mirror_gate in a printed operating point are not errors.
+    """
+    failed = re.search(r"\berror|aborted|too small|no convergence", log, re.IGNORECASE)
+    if failed:
+        return failed.group(0)
+    return f"exit {returncode}" if returncode != 0 else None
 
 
 def read_columns(path, count):

@@ -50,12 +50,12 @@ def parse_bench(log_text):
     return figures_of(log_text, BENCH_FIGURES, "sequencer bench")
 
 
-def simulate(folder, name, top, sources, seed):
-    """Build and run one testbench. Returns its log."""
+def simulate(folder, name, top, sources, seed, channels=1):
+    """Build and run one testbench for the given number of channels. Returns its log."""
     binary = folder / f"{name}.vvp"
     log = folder / f"{name}.log"
     build = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(binary)]
+        ["iverilog", "-g2012", "-Wall", "-s", top, "-P", f"{top}.CHANNELS={channels}", "-o", str(binary)]
         + [str(ROOT / source) for source in sources],
         capture_output=True, text=True)
     if build.returncode != 0:
@@ -74,8 +74,13 @@ def main():
     folder = run_folder().resolve()
     seed = os.environ.get("SIGNOFF_SEED") or "1"
 
-    figures = parse(simulate(folder, "reset_tb", "cal_sequencer_reset_tb", RESET_SOURCES, seed))
-    figures.update(parse_bench(simulate(folder, "sequencer_tb", "cal_sequencer_tb", BENCH_SOURCES, seed)))
+    figures = {}
+    for channels, prefix in ((1, ""), (2, "iq_")):
+        reset = parse(simulate(folder, f"{prefix}reset_tb", "cal_sequencer_reset_tb", RESET_SOURCES, seed,
+                               channels))
+        bench = parse_bench(simulate(folder, f"{prefix}sequencer_tb", "cal_sequencer_tb", BENCH_SOURCES, seed,
+                                     channels))
+        figures.update({prefix + name: value for name, value in {**reset, **bench}.items()})
     report(figures)
 
 

@@ -1,27 +1,41 @@
-"""Offset, timing, current and Vce figures of the wake bench."""
+"""Offset, timing, current, conversion and Vce figures of the wake bench."""
 
 import re
 from pathlib import Path
 
-from .common import (LO_HZ, first_crossing, lo_periods, main_guard, report, run_folder,
-                     supply)
+from .common import first_crossing, lo_periods, main_guard, report, run_folder, supply
+from .convert import conversion
 from .waveform import MeasurementError, mean, read_wrdata
 
 PROBES = Path("benches/vce_probes.inc")
-COLUMNS = ["vif", "en", "ready", "strobe", "idda"]
+COLUMNS = ["vif", "vrf", "en", "ready", "strobe", "idda"]
+# the calibrate bench records no RF
+CALIBRATE_COLUMNS = ["vif", "en", "ready", "strobe", "idda"]
 OFFSET_SETTLE = 20e-9
 OFFSET_WINDOW = 50e-9
 RAW_WINDOW = 20e-9
 
+# the -30 dBm tone starts at 885 ns in the deck
+GAIN_WINDOW_START = 920e-9
+
 # Vce phases, from the fixed times of the wake deck
-# en rises at 61 ns and the first strobe comes on the clock edge at 450 ns. The burst
-# window runs on to the fall of en at 1010 ns, so that the windows cover the whole run.
+# en rises at 61 ns and the first strobe comes on the clock edge at 450 ns. The search
+# phase holds the offset window and the -30 dBm tone. The burst window runs on to the
+# fall of en at 1140 ns, so that the windows cover the whole run.
 PHASES = {
     "ramp": (0.0, 61e-9),
     "wake": (61e-9, 450e-9),
-    "search": (450e-9, 890e-9),
-    "burst": (890e-9, 1010e-9),
-    "shutdown": (1010e-9, None),
+    "search": (450e-9, 1020e-9),
+    "burst": (1020e-9, 1140e-9),
+    "shutdown": (1140e-9, None),
+}
+
+# The wake_steps deck drops en at 460 ns, just after the LO buffer is on and the first
+# trial is set, and stops once the shutdown is over.
+STEPS_PHASES = {
+    "ramp": (0.0, 61e-9),
+    "wake": (61e-9, 460e-9),
+    "shutdown": (460e-9, None),
 }
 MEAS_LINE = re.compile(r"^\.meas\s+tran\s+(\w+)\s+max\s", re.MULTILINE | re.IGNORECASE)
 RESULT_LINE = re.compile(r"^(\w+)[ \t]*=[ \t]*(\S+)(?:[ \t]+at=[ \t]*(\S+))?", re.MULTILINE)
@@ -50,7 +64,7 @@ def wake_figures(record, vddl):
     }
 
 
-def phase_vce(log_text, probe_text):
+def phase_vce(log_text, probe_text, phases=PHASES):
     """Largest Vce of each phase, and the overall peak as (phase, probe, time, value).
 
     Every measure of the probe file must have printed its value and time.
@@ -76,36 +90,43 @@ def phase_vce(log_text, probe_text):
     peak = None
     for name in expected:
         phase, probe = name.split("_", 1)
-        if phase not in PHASES:
+        if phase not in phases:
             raise MeasurementError(f"{name}: no phase {phase}")
         value, at = found[name]
         largest[phase] = max(largest.get(phase, value), value)
         if peak is None or value > peak[3]:
             peak = (phase, probe, at, value)
-    absent = [phase for phase in PHASES if phase not in largest]
+    absent = [phase for phase in phases if phase not in largest]
     if absent:
         raise MeasurementError(f"no vce measure in phase {absent[0]}")
     return largest, peak
 
 
-def vce_figures(log_text, probe_text):
+def vce_figures(log_text, probe_text, phases=PHASES):
     """Per-phase and overall figures, and a line naming the device and time of the peak."""
-    largest, (phase, probe, at, value) = phase_vce(log_text, probe_text)
-    figures = {f"vce_{name}_v": largest[name] for name in PHASES}
+    largest, (phase, probe, at, value) = phase_vce(log_text, probe_text, phases)
+    figures = {f"vce_{name}_v": largest[name] for name in phases}
     figures["vce_max_v"] = value
     device = probe.removeprefix("vce_")
     return figures, f"vce peak {value:.4g} V on {device} at {at * 1e9:.2f} ns, {phase}"
 
 
-def main():
-    folder = run_folder()
-    figures = wake_figures(read_wrdata(folder / "wake.dat", COLUMNS), supply("SIGNOFF_VDDL"))
+def run_vce(folder, probes, phases):
     try:
         log_text = (folder / "run.log").read_text()
-        probe_text = PROBES.read_text()
+        probe_text = probes.read_text()
     except OSError as error:
         raise MeasurementError(str(error)) from error
-    vce, peak = vce_figures(log_text, probe_text)
+    return vce_figures(log_text, probe_text, phases)
+
+
+def main():
+    folder = run_folder()
+    vddl = supply("SIGNOFF_VDDL")
+    record = read_wrdata(folder / "wake.dat", COLUMNS)
+    figures = wake_figures(record, vddl)
+    figures["gain_db"], figures["functional"] = conversion(record, GAIN_WINDOW_START, vddl)
+    vce, peak = run_vce(folder, PROBES, PHASES)
     figures.update(vce)
     report(figures)
     print(peak)

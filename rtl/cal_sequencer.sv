@@ -1,11 +1,12 @@
 // This sequencer powers up the mixer's analog blocks in a fixed order when en
 // rises (bias core, wake bleed, tail, bleed release, LO buffer), then runs a
-// 6-bit successive-approximation search on the offset DAC, MSB first, and raises
-// ready. A falling en clears ready at once and runs the wake steps backwards on
-// the still-running clock, which is gated outside by en or active, and ends with
-// trim at mid-scale and every enable low. The en synchroniser is held clear
-// while that gate is closed, so the first clock edges after en opens it, a
-// shortened one included, move only the synchroniser.
+// 6-bit successive-approximation search on the offset DAC of every channel at
+// once, MSB first and with one shared strobe, and raises ready. A falling en
+// clears ready at once and runs the wake steps backwards on the still-running
+// clock, which is gated outside by en or active, and ends with trim at
+// mid-scale and every enable low. The en synchroniser is held clear while that
+// gate is closed, so the first clock edges after en opens it, a shortened one
+// included, move only the synchroniser.
 
 `timescale 1ns / 1ps
 
@@ -23,22 +24,28 @@ endpackage
 
 module cal_sequencer
     import cal_sequencer_pkg::*;
-(
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       en,
-    input  logic       decision,
-    output logic       en_bias,
-    output logic       en_bleed,
-    output logic       en_tail,
-    output logic       en_lo,
-    output logic       strobe,
-    output logic       ready,
-    output logic       active,
-    output logic [5:0] trim
+#(
+    parameter int CHANNELS = 1
+) (
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic                  en,
+    input  logic [CHANNELS-1:0]   decision,
+    output logic                  en_bias,
+    output logic                  en_bleed,
+    output logic                  en_tail,
+    output logic                  en_lo,
+    output logic                  strobe,
+    output logic                  ready,
+    output logic                  active,
+    output logic [6*CHANNELS-1:0] trim
 );
 
     localparam logic [5:0] MID_SCALE = 6'b100000;
+
+    // Bit indices of trim are cast to trim's own index width, because a 32-bit
+    // index costs about a dozen more cells in synthesis.
+    localparam int TRIM_INDEX_BITS = $clog2(6 * CHANNELS);
 
     // wake steps, cycles after active rises
     localparam logic [4:0] WAKE_BLEED_ON = 5'd6;
@@ -112,7 +119,7 @@ module cal_sequencer
             en_lo <= 1'b0;
             strobe <= 1'b0;
             active <= 1'b0;
-            trim <= MID_SCALE;
+            trim <= {CHANNELS{MID_SCALE}};
         end else if (!en_sync && state != IDLE && state != SHUTDOWN) begin
             // abort, LO buffer off first
             state <= SHUTDOWN;
@@ -140,7 +147,7 @@ module cal_sequencer
                         state <= SEARCH;
                         bit_index <= 3'd5;
                         phase <= 2'd0;
-                        trim <= MID_SCALE;
+                        trim <= {CHANNELS{MID_SCALE}};
                     end
                 end
 
@@ -155,11 +162,14 @@ module cal_sequencer
                         default: begin
                             phase <= 2'd0;
                             strobe <= 1'b0;
-                            trim[bit_index] <= decision;
+                            // channel 0 in the low bits of trim
+                            for (int channel = 0; channel < CHANNELS; channel++)
+                                trim[TRIM_INDEX_BITS'(6 * channel + bit_index)] <= decision[channel];
                             if (bit_index == 3'd0) begin
                                 state <= DONE;
                             end else begin
-                                trim[bit_index - 3'd1] <= 1'b1;
+                                for (int channel = 0; channel < CHANNELS; channel++)
+                                    trim[TRIM_INDEX_BITS'(6 * channel + bit_index - 1)] <= 1'b1;
                                 bit_index <= bit_index - 3'd1;
                             end
                         end
@@ -176,7 +186,7 @@ module cal_sequencer
                     if (count == DOWN_BIAS_OFF) begin
                         en_bias <= 1'b0;
                         en_bleed <= 1'b0;
-                        trim <= MID_SCALE;
+                        trim <= {CHANNELS{MID_SCALE}};
                     end
                     if (count == DOWN_IDLE) begin
                         state <= IDLE;

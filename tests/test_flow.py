@@ -151,3 +151,62 @@ def test_a_missing_report_fails(tmp_path, missing):
     (folder / missing).unlink()
     with pytest.raises(MeasurementError):
         flow.figures(folder)
+
+
+# both widths
+
+class FinishedRun:
+    """Stands in for a flow process that has already ended."""
+
+    def __init__(self, returncode=0, errors=""):
+        self.returncode = returncode
+        self.errors = errors
+
+    def communicate(self):
+        return "", self.errors
+
+
+def fake_flows(monkeypatch, runs):
+    """Builds each width's folder from the cases in runs[channels], or fails it where that is None."""
+    def start_flow(work, channels):
+        if runs[channels] is None:
+            return FinishedRun(1, f"{work} broke")
+        flow_folder(work, **runs[channels])
+        (work / "src").mkdir()
+        shutil.copy(flow.RTL, work / "src")
+        return FinishedRun()
+    monkeypatch.setattr(flow, "start_flow", start_flow)
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_each_width_reports_its_own_folder(tmp_path, monkeypatch, capsys):
+    clean = {}
+    faulty = {"slow": "flow_timing_slow_hold_miss.log", "route": "flow_route_47.log",
+              "drc": "flow_route_drc_47.rpt"}
+    for single, pair in ((clean, faulty), (faulty, clean)):
+        fake_flows(monkeypatch, {1: single, 2: pair})
+        monkeypatch.setattr("sys.argv", ["flow", str(tmp_path)])
+        flow.main()
+        figures = printed(capsys)
+        expected = flow.figures(tmp_path / "flow")
+        expected.update({"iq_" + name: value for name, value in flow.figures(tmp_path / "flow_iq").items()})
+        assert figures == pytest.approx(expected)
+        assert figures["worst_slack_ns"] == (-0.0321 if single else 0.1273)
+        assert figures["iq_worst_slack_ns"] == (-0.0321 if pair else 0.1273)
+        assert figures["violations"] == (47 if single else 0)
+        assert figures["iq_violations"] == (47 if pair else 0)
+
+
+@pytest.mark.parametrize("broken", [1, 2])
+def test_a_failed_width_fails_the_run(tmp_path, monkeypatch, capsys, broken):
+    runs = {1: {}, 2: {}}
+    runs[broken] = None
+    fake_flows(monkeypatch, runs)
+    monkeypatch.setattr("sys.argv", ["flow", str(tmp_path)])
+    with pytest.raises(MeasurementError, match=f"at {broken} channels failed"):
+        flow.main()
+    assert capsys.readouterr().out == ""

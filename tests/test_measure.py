@@ -63,26 +63,40 @@ def test_wrdata_missing_wrong_and_garbled(tmp_path):
 
 # convert
 
-def convert_record(if_amplitude, rf_amplitude, ready_at=800e-9):
-    time = np.arange(0, 951e-9, 2e-12)
+def convert_record(if_amplitude, rf_amplitude, ready_at=800e-9, ready_off=1140e-9):
+    time = np.arange(0, 1200e-9, 2e-12)
     return record_of(
         time,
         vif=if_amplitude * np.sin(2 * np.pi * 20e6 * time),
         vrf=rf_amplitude * np.sin(2 * np.pi * 2.44e9 * time),
-        ready=step(time, ready_at))
+        ready=step(time, ready_at) - step(time, ready_off))
 
 
 def test_conversion_gain_and_function():
-    gain, functional = convert.conversion(convert_record(0.1, 0.02), convert.WINDOW_START, VDDL)
+    gain, functional = convert.conversion(convert_record(0.1, 0.02), wake.GAIN_WINDOW_START, VDDL)
     assert gain == pytest.approx(20 * math.log10(5), abs=0.01)
     assert functional == 1
 
 
 def test_conversion_loss_or_no_ready_is_not_functional():
-    gain, functional = convert.conversion(convert_record(0.01, 0.02), convert.WINDOW_START, VDDL)
+    gain, functional = convert.conversion(convert_record(0.01, 0.02), wake.GAIN_WINDOW_START, VDDL)
     assert gain == pytest.approx(-6.02, abs=0.01) and functional == 0
-    _, functional = convert.conversion(convert_record(0.1, 0.02, ready_at=2e-6), convert.WINDOW_START, VDDL)
+    _, functional = convert.conversion(convert_record(0.1, 0.02, ready_at=2e-6), wake.GAIN_WINDOW_START, VDDL)
     assert functional == 0
+
+
+def test_ready_must_hold_through_the_window_only():
+    _, functional = convert.conversion(convert_record(0.1, 0.02, ready_off=980e-9),
+                                       wake.GAIN_WINDOW_START, VDDL)
+    assert functional == 0
+    _, functional = convert.conversion(convert_record(0.1, 0.02, ready_off=1030e-9),
+                                       wake.GAIN_WINDOW_START, VDDL)
+    assert functional == 1
+
+
+def test_conversion_needs_an_rf_tone():
+    with pytest.raises(MeasurementError, match="no RF tone"):
+        convert.conversion(convert_record(0.1, 0.0), wake.GAIN_WINDOW_START, VDDL)
 
 
 # wake
@@ -117,7 +131,7 @@ def test_calibrate_reads_its_own_record(tmp_path, monkeypatch, capsys):
         calibrate.main()
     record = wake_record(raw=-0.020, trimmed=-0.0012)
     record = {name: values[record["time"] < 1000e-9][::20] for name, values in record.items()}
-    write_wrdata(tmp_path / "calibrate.dat", record, wake.COLUMNS)
+    write_wrdata(tmp_path / "calibrate.dat", record, wake.CALIBRATE_COLUMNS)
     calibrate.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["offset_mv"]) == pytest.approx(1.2, rel=1e-3)
@@ -210,8 +224,24 @@ def test_probe_lines_measure_every_phase():
     measures = [line for line in lines if line.startswith(".meas")]
     assert len(measures) == 2 * len(wake.PHASES)
     assert ".meas tran ramp_vce_xdut_xleft_xq1 max v(vce_xdut_xleft_xq1) from=0n to=61n" in measures
-    assert measures[len(wake.PHASES) - 1].endswith("from=1010n")
+    assert measures[len(wake.PHASES) - 1].endswith("from=1140n")
     assert "bvce_xdut_xright_xq1 vce_xdut_xright_xq1 0 v=v(out)-v(xdut.xright.mid)" in lines
+
+
+def test_probe_lines_of_the_steps_record():
+    cells = npn_probes.parse_cells([(CASES / "two_level.spice").read_text()])
+    lines = npn_probes.meas_lines(cells, ["vdda", "0", "out"], wake.STEPS_PHASES)
+    measures = [line for line in lines if line.startswith(".meas")]
+    assert len(measures) == 2 * len(wake.STEPS_PHASES)
+    assert ".meas tran wake_vce_xdut_xleft_xq1 max v(vce_xdut_xleft_xq1) from=61n to=460n" in measures
+    assert not any("burst" in line for line in measures)
+
+
+def test_steps_phases_reject_a_burst_measure():
+    values = {"xdut_xq_a": {phase: (1.0, 1e-9) for phase in wake.PHASES}}
+    log, probes = vce_case(values)
+    with pytest.raises(MeasurementError, match="no phase search"):
+        wake.vce_figures(log, probes, wake.STEPS_PHASES)
 
 
 # drift

@@ -235,3 +235,10 @@ def test_wrdata_columns(tmp_path):
         model.read_columns(path, 1)
     with pytest.raises(MeasurementError):
         model.read_columns(CASES / "garbled.dat", 1)
+
+
+def test_run_failure_reads_errors_not_node_names():
+    assert model.run_failure("mirror_gate   2.26\nmirror_cascode 1.55\n", 0) is None
+    assert model.run_failure("Error: no such vector v(x)\n", 0) == "Error"
+    assert model.run_failure("doAnalyses: TRAN:  Timestep too small\n", 0) == "too small"
+    assert model.run_failure("", 1) == "exit 1"

@@ -74,5 +74,56 @@ def test_figures_of_finished_runs(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     sequencer.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"unknowns", "reset_errors", "wake_errors", "shutdown_errors", "failures"}
+    single = {"unknowns", "reset_errors", "wake_errors", "shutdown_errors", "failures"}
+    assert set(printed) == single | {"iq_" + name for name in single}
     assert (tmp_path / "sequencer_tb.log").read_text().count("sequencer bench finished") == 1
+    assert "774 cases, 341607 checks" in (tmp_path / "sequencer_tb.log").read_text()
+    assert "774 cases, 341572 checks" in (tmp_path / "iq_sequencer_tb.log").read_text()
+
+
+# the pair's runs (CHANNELS = 2)
+
+def test_iq_logs_parse():
+    assert sequencer.parse_bench((CASES / "iq_sequencer_bench.log").read_text()) == {"failures": 0}
+    assert sequencer.parse_bench((CASES / "iq_sequencer_bench_sar_fault.log").read_text()) == {"failures": 936}
+    assert sequencer.parse((CASES / "iq_reset_test.log").read_text()) == {
+        "unknowns": 0, "reset_errors": 0, "wake_errors": 0, "shutdown_errors": 0}
+    assert sequencer.parse((CASES / "iq_reset_test_trim_fault.log").read_text()) == {
+        "unknowns": 20, "reset_errors": 125, "wake_errors": 0, "shutdown_errors": 0}
+
+
+def fake_runs(logs, monkeypatch):
+    """Stands in for Icarus, answering each build from logs[(top, channels)]."""
+    def simulate(folder, name, top, sources, seed, channels=1):
+        return logs[(top, channels)]
+    monkeypatch.setattr(sequencer, "simulate", simulate)
+
+
+def test_iq_figures_come_from_the_two_channel_runs(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    clean_reset = (CASES / "iq_reset_test.log").read_text()
+    faulty_reset = (CASES / "iq_reset_test_trim_fault.log").read_text()
+    clean_bench = (CASES / "iq_sequencer_bench.log").read_text()
+    faulty_bench = (CASES / "iq_sequencer_bench_sar_fault.log").read_text()
+
+    for single, pair in (((clean_reset, faulty_bench), (faulty_reset, clean_bench)),
+                         ((faulty_reset, clean_bench), (clean_reset, faulty_bench))):
+        fake_runs({("cal_sequencer_reset_tb", 1): single[0], ("cal_sequencer_tb", 1): single[1],
+                   ("cal_sequencer_reset_tb", 2): pair[0], ("cal_sequencer_tb", 2): pair[1]}, monkeypatch)
+        sequencer.main()
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        expected = {**sequencer.parse(single[0]), **sequencer.parse_bench(single[1])}
+        expected.update({"iq_" + name: value for name, value in
+                         {**sequencer.parse(pair[0]), **sequencer.parse_bench(pair[1])}.items()})
+        assert {name: int(value) for name, value in printed.items()} == expected
+
+
+def test_iq_bench_unfinished_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    reset = (CASES / "iq_reset_test.log").read_text()
+    bench = (CASES / "iq_sequencer_bench.log").read_text()
+    fake_runs({("cal_sequencer_reset_tb", 1): reset, ("cal_sequencer_tb", 1): bench,
+               ("cal_sequencer_reset_tb", 2): reset,
+               ("cal_sequencer_tb", 2): bench.split("sequencer bench finished")[0]}, monkeypatch)
+    with pytest.raises(MeasurementError, match="did not finish"):
+        sequencer.main()
