@@ -54,8 +54,8 @@ xm_ef_ref ef_bias ef_bias vss vss sg13_hv_nmos w=5u l=1u ng=2 as=1.7p ad=0.95p p
 
 * I channel, first CML stage
 * The filtered LO is under 0.1 V differential here, too little to limit at slow, so this stage amplifies it first.
-xra_i_p vdda amp_i_p vss rppd w=2u l=6.44u ; 870 ohm, 0.26 V swing at 0.3 mA
-xra_i_n vdda amp_i_n vss rppd w=2u l=6.44u
+xra_i_p vdda amp_i_p vss rppd w=2u l=8.98u ; 1.2 kohm, gain for full limiting at ff with wcs passives
+xra_i_n vdda amp_i_n vss rppd w=2u l=8.98u
 xqa_i_p amp_i_n ib_p amp_i_tail vss npn13G2 Nx=1 ; 0.15 mA a side
 xqa_i_n amp_i_p ib_n amp_i_tail vss npn13G2 Nx=1
 xma_i_tail amp_i_tail cml_bias vss vss sg13_hv_nmos w=48u l=1u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u ; 1:12, 0.3 mA
@@ -69,8 +69,8 @@ xmc_i_tail cml_i_tail cml_bias vss vss sg13_hv_nmos w=80u l=1u ng=40 as=15.8p ad
 
 * Q channel, first CML stage
 * The high-pass branch leads by 90 degrees, so its inputs are crossed here and Q lags I.
-xra_q_p vdda amp_q_p vss rppd w=2u l=6.44u ; as xra_i_p
-xra_q_n vdda amp_q_n vss rppd w=2u l=6.44u
+xra_q_p vdda amp_q_p vss rppd w=2u l=8.98u ; as xra_i_p
+xra_q_n vdda amp_q_n vss rppd w=2u l=8.98u
 xqa_q_p amp_q_n qb_n amp_q_tail vss npn13G2 Nx=1 ; as xqa_i_p
 xqa_q_n amp_q_p qb_p amp_q_tail vss npn13G2 Nx=1
 xma_q_tail amp_q_tail cml_bias vss vss sg13_hv_nmos w=48u l=1u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u ; as xma_i_tail
