@@ -10,7 +10,8 @@ at every crossing, outside CI::
     make crossings
 
 The target runs ``signoff sim`` on ``crossings/crossings.toml`` for ``bias``,
-``dac``, ``wake`` and ``powerdown`` into ``build/crossings/macro``, and on
+``dac``, ``wake``, ``powerdown`` and the pair's ``iq_core`` into
+``build/crossings/macro``, and on
 ``crossings/core.toml`` for ``core`` into ``build/crossings/core``. Both
 configurations are the project's own with the four corners of
 ``crossings/corners.toml`` added, so every row without a corner list of its
@@ -46,13 +47,16 @@ The reasons for each choice:
 Results
 -------
 
-All four crossings meet every row that applies to them. The figures below are
-from one run of ``make crossings``, started at 06:15 UTC on 2026-12-25 on the
-working tree over commit 7d10a13 with the quad base pull-ups and the RF bias
-follower in place. In these runs the Gilbert core is its merged extraction
-(``build/extracted/gilbert_core_merged.spice``, written by ``make layout`` at
-the start of the same run) and every other block is its schematic. ``bias``
-does not contain the core.
+All four crossings meet every row that applies to them. The single mixer's
+figures below are from one run of the target's ``bias``, ``dac``, ``wake``
+and ``powerdown`` benches and of ``core``, started at 17:36 UTC on
+2026-12-25 on the working tree over commit d7e5114 with the final decks of
+the single mixer (``convert`` folded into ``wake``, KLU). The ``iq_core``
+figures are from two runs of the same command for ``iq_core`` alone, at
+18:31 UTC (ff_passives_wcs) and 18:32 UTC (the other three), on the pair's
+final cells. In these runs the Gilbert core is its
+merged extraction (``build/extracted/gilbert_core_merged.spice``) and every
+other block is its schematic. ``bias`` does not contain the core.
 
 =========================  ============  ==========  ===============  ===============
 Figure                     ss_cold_high  ff_hot_low  ss_passives_bcs  ff_passives_wcs
@@ -60,17 +64,22 @@ Figure                     ss_cold_high  ff_hot_low  ss_passives_bcs  ff_passive
 bias.started               1             1           1                1
 bias.pm_deg                180           180         180              180
 dac.span_mv                45.36         51.48       49.29            47.65
+wake.functional            1             1           1                1
+wake.gain_db               15.39         14.98       14.92            15.23
 wake.offset_mv             0.736         0.864       0.814            0.781
 wake.t_ready_ns            749.6         749.4       749.6            749.4
 wake.idda_ma               7.27          9.67        9.56             7.39
 wake.vce_ramp_v            1.152         0.827       1.112            0.891
 wake.vce_wake_v            1.252         1.124       1.260            1.100
 wake.vce_search_v          1.215         1.116       1.240            1.090
-wake.vce_burst_v           1.272         1.116       1.242            1.094
-wake.vce_shutdown_v        1.215         1.119       1.240            1.094
-wake.vce_max_v             1.272         1.124       1.260            1.100
+wake.vce_burst_v           1.273         1.116       1.242            1.093
+wake.vce_shutdown_v        1.215         1.118       1.240            1.093
+wake.vce_max_v             1.273         1.124       1.260            1.100
 powerdown.idd_ua           0.065         0.240       0.064            0.241
 core.gain_db               15.54         15.09       15.03            15.37
+iq_core.gain_db            15.53         15.05       15.04            15.19
+iq_core.imbalance_db       0.016         0.024       0.009            0.068
+iq_core.phase_error_deg    0.62          0.03        0.14             0.49
 =========================  ============  ==========  ===============  ===============
 
 The largest Vce of each ``wake`` run was on these devices:
@@ -78,15 +87,11 @@ The largest Vce of each ``wake`` run was on these devices:
 ================  ==========================  =========  ========
 Corner            Device                      Time       Phase
 ================  ==========================  =========  ========
-ss_cold_high      quad ``xcore.xq_sw3``       1048.4 ns  burst
+ss_cold_high      quad ``xcore.xq_sw2``       1088.2 ns  burst
 ff_hot_low        follower ``xlo.xq_ef_n``    370.3 ns   wake
-ss_passives_bcs   follower ``xlo.xq_ef_p``    367.2 ns   wake
+ss_passives_bcs   follower ``xlo.xq_ef_n``    367.0 ns   wake
 ff_passives_wcs   follower ``xlo.xq_ef_n``    372.4 ns   wake
 ================  ==========================  =========  ========
-
-In the ``wake`` deck of these runs the burst ran from 1000 to 1100 ns and
-``en`` fell at 1120 ns. The deck now runs both 110 ns earlier, straight
-after the offset window, and the crossings have not been run again since.
 
 The follower peaks come when the LO buffer is enabled and its bases settle
 from the keep-alive level to the running level. ``ss_passives_bcs`` draws
@@ -95,6 +100,15 @@ rises with it. The active-current row judges the typical corner only.
 
 Failures
 --------
+
+The first run of ``iq_core`` at the crossings, at 18:26 UTC on the pair's
+first LO buffer, read an I/Q gain imbalance of 0.120 dB at ff_passives_wcs,
+over the pair's 0.1 dB row (the other crossings read 0.014 to 0.040 dB).
+The LO buffer's limiters no longer switched fully there. Its first CML
+stage now has 1.2 kohm loads instead of 870 ohm, and the table above is
+from the mended cell (see the design notes).
+
+The earlier single-mixer failure follows.
 
 Before the fix, ``wake`` at ss_cold_high read a largest Vce of 1.564 V on the
 RF pair at 33.9 ns, during the supply ramp, against the specification's

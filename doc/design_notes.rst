@@ -300,9 +300,14 @@ KLU
    ``wake_steps`` at slow and 3.6 V 285 s against 215 s, ``core`` 35 s
    against 33 s, ``drift`` 65 s against 58 s and ``model`` 64 s against
    60 s. ``calibrate`` had given the same figures with KLU in an earlier
-   side-by-side run. These decks now ask for KLU. ``bias`` and ``dac``
-   run in seconds and stay on Sparse, and so does every ``.noise`` run,
-   which KLU breaks.
+   side-by-side run. ``wake``, ``wake_steps``, ``calibrate``,
+   ``powerdown`` and ``core`` now ask for KLU. In the first CI run with
+   KLU the model's transistor run lost its operating point at fast
+   ("timestep too small" on the bias core's npn), although tt had agreed,
+   so the ``model`` and ``drift`` decks went back to Sparse, which passed
+   at every corner and in all ten drift samples. ``bias`` and ``dac`` run
+   in seconds and stay on Sparse, and so does every ``.noise`` run, which
+   KLU breaks.
 
 Cold high-supply record
    The row vce_cold_high_supply ran the whole ``wake`` record at slow and
@@ -422,20 +427,53 @@ Singular matrix in gmin stepping
    errors, aborts, too-small steps and non-convergence still do.
 
 Error pattern of the block runs
-   The model bench failed a block run on any log that held "rror". Once
-   ``ptat_bias`` brought out its mirror gates, the nets ``mirror_gate``
-   and ``mirror_cascode`` in a printed operating point matched it. The
-   pattern now asks for the word "error".
+   The model bench failed a block run on any log that held "rror", and
+   the drift bench on any such standard error. Once ``ptat_bias`` brought
+   out its mirror gates, the net ``mirror_gate`` matched it, in a printed
+   operating point of the model's block runs and in a singular-matrix
+   warning during gmin stepping in two drift samples of the first CI run.
+   Both now ask for the word "error".
 
 Two-tone levels
    At -30 and -20 dBm a tone the IF peaks near 0.6 V, where the clamp
    starts to conduct, and the IM3 slope read 3.21 (intercept 0.76 dBm at
    tt). The intercept now comes from -35 and -25 dBm, where the slope is
-   2.98 to 3.00, and the product at -20 dBm is printed beside it. A
-   transistor two-tone run of the core at tt and -20 dBm a tone (reltol
-   1e-4, 1 us record) read -46.08 dBc with a 5 ps step limit and
-   -46.10 dBc with 2.5 ps, against -46.13 dBc from the model. Those runs
-   took 346 s and 594 s and are not part of CI.
+   2.98 to 3.00, and the product at -20 dBm is printed beside it.
+
+Transistor two-tone runs
+   ``make two_tone`` runs the extracted core in the macro's own fixture
+   (bias, RF input, LO buffer, clamp, DAC at mid-scale, comparator with its
+   strobe low, the macro's wire loads) from a dead supply, with two tones
+   at 2.440 and 2.441 GHz from 250 ns and a 1 us record from 300 ns, at
+   reltol 1e-4 and step limits of 5 and 2.5 ps. At tt it read, for the
+   lower and upper product against its neighbouring tone:
+
+   ========  ==================  ==================  ==============
+   Tone      5 ps                2.5 ps              model
+   ========  ==================  ==================  ==============
+   -25 dBm   -63.76, -65.93 dBc  -63.73, -65.84 dBc  -57.72 dBc
+   -20 dBm   -48.20, -48.59 dBc  -48.22, -48.61 dBc  -46.14 dBc
+   ========  ==================  ==================  ==============
+
+   The two step limits agree within 0.1 dB, and the fundamentals are
+   within 0.07 dB of the model's (-15.32 against -15.26 dBV at -25 dBm).
+   The runs took 1054 to 1871 s each. The model's products come from the
+   ``model`` bench at tt (its -25 and -20 dBm records).
+
+   The transistors read 6 dB less IM3 than the model at -25 dBm, and the
+   two sides differ by 2 dB. Scratch runs at -25 dBm and 5 ps found the
+   comparator behind it. The core with its drive and no clamp, DAC or
+   comparator (the model's own comparison fixture, from its operating
+   point) read -57.39 dBc on both sides, and -46.82 dBc at -20 dBm.
+   Adding the clamp left -57.36 dBc. The macro fixture without the
+   comparator read -57.35 dBc on both sides, and without the DAC but with
+   the comparator -63.93 and -65.85 dBc. So the comparator's input filter
+   and preamp load the IF nodes with a nonlinear, frequency-dependent
+   current that partly cancels the RF pair's third-order product, and its
+   phase differs at 19 and 22 MHz. We have not separated the mechanism
+   further. The model leaves the comparator out, so its IIP3 is the lower
+   and safer figure, and the macro in its fixture is more linear than the
+   iip3 row says.
 
 Fault with short emitter resistors
    The planted fault was meant to change only the layout script. The match
@@ -444,6 +482,75 @@ Fault with short emitter resistors
    mismatch and left no netlist to simulate. The fault therefore resizes
    the resistors in the schematic as well, as a designer who chose the
    wrong size would.
+
+Quadrature pair
+---------------
+
+The figures in this section come from the pair's benches (``lo_iq``,
+``iq_core``, ``iq_wake``, ``iq_powerdown``) run with ``signoff sim`` on
+the extracted core, and from *scratch* copies of their decks made while
+sizing the LO buffer.
+
+Third harmonic at fast
+   With the low-pass ahead of the split alone and 0.5 mA followers, the
+   phase error reached -0.99 degree at fast with the LO's third harmonic
+   at 270 degrees (scratch). The split still passed -41 to -43 dBc of it,
+   and Q carries three times I's share. An equal RC after each split
+   output keeps the 90 degrees and takes the harmonic down again. The
+   worst point then fell to about -0.53 degree.
+
+Amplitude to phase in the limiters
+   The RC spread leaves the split outputs 1.6 and 1.8 dB apart at slow
+   and fast, and the first CML stage turns that into about 0.4 to
+   0.5 degree. Emitter degeneration, half the split impedance and more
+   stage current each moved it by less than 0.1 degree, so we kept about
+   0.4 degree of it.
+
+Incomplete limiting with wcs passives
+   ``make crossings`` read an I/Q gain imbalance of 0.120 dB in ``iq_core``
+   at ff_passives_wcs, over the 0.1 dB row. There the LO amplitudes at the
+   quads were 0.234 and 0.259 V (``lo_iq``, 0.91 dB apart) and the quad
+   drive 7.6 V_T, so the second stage no longer limited. The first stage's
+   loads went from 870 ohm to 1.2 kohm. The same crossing then read
+   0.068 dB and 8.7 V_T, the other crossings 0.009 to 0.024 dB, and slow
+   0.016 dB with the phase error up from 0.47 to 0.61 degree.
+
+Step limit and the IF phase
+   A 20 ps step limit read the IF phase of ``iq_core`` up to 1 degree off
+   (fast: -1.21 degree at 20 ps against -0.19 degree at 5 ps, scratch),
+   which would fail the 1 degree row for nothing. ``iq_core`` steps at
+   5 ps, where 2.5 ps agrees within 0.02 degree, and records 70 ns, which
+   read within 0.0002 dB and 0.0004 degree of a 50 to 150 ns window.
+   ``iq_wake`` keeps 20 ps, so the phase and imbalance it prints are
+   rough, and the rows take them from ``iq_core``.
+
+Phase of the LO against the IF
+   The LO buffer's block bench first judged the phase of the fundamental
+   at the quad bases, which read 0.19 degree at tt while the IF read
+   0.31 degree, because the quad switches on zero crossings. It now also
+   prints the phase of tanh(v/2V_T) of the base voltage, which tracks the
+   IF.
+
+Sign of the quadrature
+   The Q stage takes the high-pass branch crossed, so Q lags I at the
+   quads and the Q channel's IF leads I's by 90 degrees with the RF above
+   the LO. ``measure.iq`` first expected the other sign and read
+   179.9 degrees. The planted fault uncrosses the Q stage and reads
+   about 180 degrees.
+
+KLU and the pair's operating point
+   With KLU, ``iq_core`` lost its operating point at fast ("timestep too
+   small"), so it stays on Sparse. ``iq_wake`` and ``iq_powerdown`` use KLU,
+   which matched Sparse on a 300 ns cut within 8 uV on the IF and 1 uA on
+   the supply (141 s against 236 s at slow).
+
+Two-channel sequencer in Icarus
+   Icarus refused a loop-variable index into a packed two-dimensional
+   trim array on the left of an assignment, so ``trim`` is a flat vector
+   indexed as 6 x channel + bit. The first parameterised RTL also used
+   32-bit index arithmetic, which grew the routed one-channel sequencer
+   from 242 to 255 cells. Indices sized to the trim width gave back a
+   netlist equal to the earlier one.
 
 Logic flow
 ----------

@@ -209,3 +209,74 @@ Findings of the review of the drawn core, model and flow plan
        corner in CI. The whole of CI took 2210 s and 181 CPU-minutes, after
        the records were cut where the LO runs and nothing is measured (see
        the design notes and the README).
+
+Findings of the review of the quadrature pair plan
+--------------------------------------------------
+
+Figures in this table are from ``signoff sim`` runs of the final decks made
+while the pair was built, with the extracted core and every other block as
+schematic, unless a row names the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it, and its figure
+   * - 12
+     - The RC-CR split is exact for a sine only. Its high-pass Q branch
+       passes three times the I branch's share of an LO third harmonic, so
+       a harmonic at -30 dBc gives about 3 degrees of I/Q error, and a
+       bench with a pure sine LO would hide it.
+     - blocks iq_phase_error for an LO less pure than -40 dBc
+     - ``lo_buffer_iq`` low-passes the LO in two RC poles ahead of the
+       split and again with an equal RC after each split output, which
+       keeps the 90 degrees. Every pair bench drives the LO from
+       ``benches/lo_iq_drive.inc``, with its third harmonic at -30 dBc at
+       330 degrees, the phase that moved the I/Q phase most at tt in the
+       LO buffer's block bench.
+     - ``lo_iq``: the harmonic at the split is -43.6, -44.4 and -42.6 dBc
+       (tt, slow, fast) with -30.8 dBc at the pins. ``iq_core``
+       phase_error_deg: 0.31, 0.61 and 0.03 degree; at the four crossings
+       0.03 to 0.62 degree.
+   * - 13
+     - The kit draws each npn13G2 instance's area with a 10 % sigma, so
+       the RF pairs alone give about 0.12 dB of sigma in the I/Q gain
+       difference. A 0.1 dB row on nominal devices could never fail, and
+       one on samples fails in most seed sets.
+     - blocks iq_gain_imbalance under mismatch
+     - The 0.1 dB and 1 degree rows stay on nominal devices at every
+       corner, and rows of 0.3 dB and 2 degrees judge ten fixed-seed
+       samples at typical on ``iq_core``. The RF devices are still one
+       instance each.
+     - ``iq_core`` with ``--samples 10`` at tt: imbalance 0.006 to
+       0.433 dB, so sample 3 misses the 0.3 dB row and stands on the
+       pending list; phase error 0.11 to 1.79 degrees. Nominal imbalance
+       0.0001, 0.016 and 0.023 dB.
+   * - 14
+     - The current budget left out part of the comparator, the new bias
+       outputs and the single mixer's excess over its own items. With
+       1 mA followers the pair reads about 15.8 mA.
+     - blocks iq_active_current above 0.8 mA a follower
+     - The four followers run at 0.4 mA, sized from the quad's switching
+       at slow with -3 dBm of LO (12 V_T of drive at 0.4 mA, 11.1 V_T at
+       0.2 mA). Two 0.3 mA and 0.5 mA CML stages per channel and the
+       0.5 mA LO bias leg bring ``lo_buffer_iq`` to 4.06 mA at tt, against
+       about 3.3 mA for ``lo_buffer``.
+     - ``iq_wake`` idda_ma at tt: 13.47 mA (LO buffer before the first
+       stage's load was raised; see the CI figure in the README).
+   * - 15
+     - A whole pair run is about twice a ``wake`` run, so the cold
+       high-supply ``wake`` run and three pair runs would take CI past its
+       CPU budget and near an hour of wall time.
+     - degrades the CI aim
+     - ``convert`` is folded into ``wake``, the cold high-supply row reads
+       the shorter ``wake_steps`` record, the long transient decks use
+       KLU, ``iq_wake`` has the cut shape of ``wake``, and the pair's
+       power-down current has its own record at fast.
+     - The CI run's wall and CPU time, in the README. In hand runs
+       ``iq_wake`` took 902, 1185 and 963 s (tt, slow, fast), ``iq_core``
+       32 to 43 s a run and ``iq_powerdown`` 539 s.

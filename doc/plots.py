@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.common import IF_HZ, LO_HZ, RF_HZ  # noqa: E402
 from measure.convert import WINDOW  # noqa: E402
 from measure.waveform import MeasurementError, read_wrdata, resample  # noqa: E402
+from measure.iq import WAKE_COLUMNS as IQ_COLUMNS  # noqa: E402
 from measure.wake import COLUMNS as WAKE_COLUMNS, GAIN_WINDOW_START  # noqa: E402
 
 FIGURE_SIZE = (6.0, 3.6)
@@ -145,6 +146,27 @@ def wake_waveforms(run, out):
     save(figure, out / "wake.png")
 
 
+def iq_outputs(run, out):
+    record = read_wrdata(run / "iq_wake" / "tt" / "iq_wake.dat", IQ_COLUMNS)
+    inside = (record["time"] >= GAIN_WINDOW_START) & (record["time"] <= GAIN_WINDOW_START + WINDOW)
+    time = record["time"][inside]
+
+    # LO residue averaged over one LO period, as in the wake curve
+    span = max(1, int(round(1 / LO_HZ / np.median(np.diff(time)))))
+    kernel = np.ones(span) / span
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for name, label in (("vifi", "I (ifi_p - ifi_n)"), ("vifq", "Q (ifq_p - ifq_n)")):
+        axes.plot(time * 1e9, np.convolve(record[name][inside], kernel, mode="same") * 1e3,
+                  linewidth=0.9, label=label)
+    axes.set_xlim(time[span] * 1e9, time[-span] * 1e9)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("IF differential (mV)")
+    axes.set_title("I and Q IF outputs, -30 dBm at 2.44 GHz, whole pair, typical corner", fontsize=9)
+    axes.legend(fontsize=7, loc="lower left")
+    axes.grid(True, linewidth=0.3)
+    save(figure, out / "iq_outputs.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=Path("build/signoff/mixer/spec"),
@@ -158,6 +180,7 @@ def main():
         if_spectrum(arguments.run, arguments.out)
         offset_trim(arguments.run, arguments.out)
         wake_waveforms(arguments.run, arguments.out)
+        iq_outputs(arguments.run, arguments.out)
         compression(arguments.sweep or arguments.run / "model" / "tt" / "model" / "compression.csv",
                     arguments.out)
     except MeasurementError as error:

@@ -56,7 +56,7 @@ rrf_p rf_p 0 50
 rrf_n rf_n 0 50
 xm_cmp bias_cmp bias_cmp 0 0 sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 vlo_static xlo.lo_in_p xlo.lo_in_n dc 0
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 set vddl = {vddl}
@@ -114,7 +114,8 @@ def main():
     (folder / "drift.sp").write_text(deck(header, netlist, vddl))
     run = subprocess.run(["ngspice", "-b", "drift.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "drift.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "rror" in run.stderr:
+    # "error" as a word: a singular-matrix warning names nets such as mirror_gate
+    if run.returncode != 0 or re.search(r"\berror", run.stderr, re.IGNORECASE):
         raise MeasurementError(f"ngspice failed, see {folder / 'drift.log'}")
     results = parse(run.stdout)
     report({"drift_mv": drift(results), "trim_code": results.get("code", -1),

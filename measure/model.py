@@ -467,7 +467,7 @@ def lo_deck(header, netlist):
     return head("model blocks: LO buffer into the quad bases", header, netlist, IDLE_OUTPUTS) + CORE + LO_DRIVE + f"""
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(lob_p) v(lob_n)
@@ -488,7 +488,7 @@ vrf_n rf_s_n 0 sin(0 {-amplitude:.6g} {RF_HZ:g})
 rrf_p rf_s_p rf_p 50
 rrf_n rf_s_n rf_n 50
 * reltol at 1e-4 as in the core bench, where the default stalled the bias at the fast corner
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(if_p) v(if_n) v(rf_p) v(rf_n)
