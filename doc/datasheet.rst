@@ -192,7 +192,7 @@ source column says whether it comes from the extracted layout of the
 Gilbert core (inside the schematics of the other blocks), from the
 schematic, from the Verilog-A model or from the routed sequencer, and names
 the bench that made it. Unless a figure says otherwise, it comes from the
-CI run of ``.ci/run`` at commit bf639cc on a clean clone. The RF and LO are driven from
+CI run of ``.ci/run`` at commit 0435175 on a clean clone. The RF and LO are driven from
 100 ohm differential sources, the LO at 2.42 GHz and 0 dBm, the RF at
 2.44 GHz and -30 dBm, into the rated IF load. Limits are the
 specification's. A dash means the figure was not taken at that corner.
@@ -209,10 +209,10 @@ specification's. A dash means the figure was not taken at that corner.
      - Source and run
    * - Voltage conversion gain, RF pins to IF pins
      - 15.18 dB
-     - 15.31 dB
+     - 15.32 dB
      - 15.06 dB
      - at least 10 dB
-     - extracted core, ``convert``
+     - extracted core, ``wake``
    * - Conversion gain of the core with its RF input, LO buffer and bias
      - 15.31 dB
      - 15.46 dB
@@ -270,7 +270,7 @@ specification's. A dash means the figure was not taken at that corner.
      - at most 8 mV
      - extracted core, ``wake``
    * - IF offset after calibration, ten mismatch samples
-     - worst 3.51 mV
+     - worst 3.52 mV
      - -
      - -
      - at most 8 mV
@@ -319,16 +319,17 @@ specification's. A dash means the figure was not taken at that corner.
      - extracted core, ``powerdown``
    * - Largest npn13G2 collector-emitter voltage over the whole wake run
      - 1.175 V
-     - 1.301 V
+     - 1.302 V
      - 1.141 V
      - at most 1.5 V
      - extracted core, ``wake``
-   * - The same at the slow corner with vdda at 3.6 V
+   * - The same at the slow corner with vdda at 3.6 V, over the supply
+       ramp, the wake steps and a shutdown
      - -
-     - 1.273 V
+     - 1.252 V
      - -
      - at most 1.5 V
-     - extracted core, ``wake``
+     - extracted core, ``wake_steps``
    * - Bias core start-up from a dead start
      - yes
      - yes
@@ -358,7 +359,7 @@ The residual offset after calibration is the comparator's own offset plus
 up to one DAC code (about 1.7 mV), because a search driven by a sign
 comparator stops on one side of its trip point. A sample whose raw offset
 is already small can therefore come out a little larger after trim, as
-sample 1 does (1.53 mV before, 3.51 mV after).
+sample 1 does (1.49 mV before, 3.52 mV after).
 
 Power-up and power-down
 -----------------------
@@ -414,8 +415,9 @@ above.
 .. figure:: img/if_spectrum.png
    :width: 80%
 
-   IF differential spectrum over the 100 ns window of ``convert`` at tt,
-   with -30 dBm at 2.44 GHz from just after ``ready`` (extracted core). The 20 MHz
+   IF differential spectrum over the 100 ns gain window of ``wake`` at tt,
+   with -30 dBm at 2.44 GHz from 885 ns, after the offset window (extracted
+   core). The 20 MHz
    tone reads -20.5 dBV. The LO and RF cancel in the differential output,
    and the largest spur is the sum of LO and RF at 4.86 GHz, 26 dB below
    the IF tone.
@@ -441,9 +443,177 @@ above.
 
    ``wake`` at tt (extracted core). ``en`` rises at 61 ns, the search
    strobes the comparator six times from 470 ns, ``ready`` rises at
-   810 ns, a 0 dBm RF burst runs from 890 to 990 ns (off the IF scale)
-   and ``en`` falls at 1010 ns. The IF difference is also shown averaged over
+   810 ns, a -30 dBm tone starts at 885 ns, a 0 dBm RF burst runs from
+   1020 to 1120 ns (off the IF scale) and ``en`` falls at 1140 ns. The IF difference is also shown averaged over
    one LO period, which shows each trim step.
+
+Quadrature pair
+---------------
+
+``mixer_iq`` is the quadrature version of the macro for the zero-IF
+receiver, in which the wanted channel and its image fold onto the same IF
+unless I and Q are kept apart. It is a second top level built from the
+same leaves: one ``rf_input`` drives the RF pairs of two drawn Gilbert
+cores, and one LO buffer, ``lo_buffer_iq``, drives their quads 90 degrees
+apart. Each channel has its own clamp, offset DAC and comparator, and one
+sequencer with two channels searches both trim words at once on a shared
+strobe, so ``ready`` still comes 37 clock cycles after ``en``.
+
+::
+
+                        +--> gilbert_core I --> ifi_p/ifi_n  (if_clamp, offset_dac, comparator)
+ rf_p/rf_n --> rf_input +
+                        +--> gilbert_core Q --> ifq_p/ifq_n  (if_clamp, offset_dac, comparator)
+                                  ^ lob_i_p/n       ^ lob_q_p/n
+ lo_p/lo_n --> lo_buffer_iq: coupling, termination, low-pass, RC-CR, two CML stages a channel, four followers
+               ptat_bias, and bias_q with the Q channel's outputs from the same core
+ clk, en, rst_n --> and2 gate --> cal_sequencer, CHANNELS = 2 --> ready, trim_i[5:0], trim_q[5:0]
+
+The LO is terminated near 100 ohm differential and low-passed in two RC
+poles, then split by a series-R, shunt-C branch (I) and a series-C,
+shunt-R branch (Q) of 1.4 kohm and 47 fF. The two outputs are 90 degrees
+apart for any RC spread, and an equal RC after each keeps them so while it
+takes the LO's third harmonic down again. Two CML stages per channel
+(0.3 mA into 1.2 kohm, then 0.5 mA into 520 ohm) limit the filtered LO,
+and four 0.4 mA followers with the pull-ups and keep-alive sinks of
+``lo_buffer`` drive the quads. Q lags I at the quads, so with the RF above
+the LO the Q channel's IF leads I's by 90 degrees.
+
+Pins
+~~~~
+
+The pins of ``mixer_iq`` are those of ``mixer`` except these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ifi_p, ifi_n
+     - output
+     - I channel IF, DC coupled, rated for 1 pF per side and 10 kohm
+       differential
+   * - ifq_p, ifq_n
+     - output
+     - Q channel IF, the same load, leading I by 90 degrees for an RF above
+       the LO
+   * - trim_i[5:0], trim_q[5:0]
+     - output
+     - the two trim codes, for test
+
+LO purity
+~~~~~~~~~
+
+The RC-CR split is exact for a sine only, and its high-pass branch passes
+three times the low-pass branch's share of a third harmonic. The pair is
+characterised with the LO's third harmonic at -30 dBc at the pins, at the
+phase that moved the I/Q phase most at tt (330 degrees), and the low-pass
+ahead of the split brings it to -43.6 dBc at tt (``lo_iq``). The LO at the
+pins must therefore be a sine with its third harmonic at -30 dBc or less.
+A square or trapezoid LO gives tens of degrees of error.
+
+Characteristics
+~~~~~~~~~~~~~~~
+
+Figures are from the CI run named above, on the extracted cores inside the
+schematics of the other blocks. Gain imbalance and phase error come from
+``iq_core``, the pair's signal path started from its operating point with a
+5 ps step limit. The other figures come from ``iq_wake``, the whole pair
+through wake-up, calibration, a -30 dBm tone, a 0 dBm burst and power-down,
+and ``iq_powerdown``. The limits are the pair's own rows in
+``signoff/mixer.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 12 28
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Source and run
+   * - Conversion gain, I and Q
+     - 15.13, 15.14 dB
+     - 15.26, 15.30 dB
+     - 15.02, 15.01 dB
+     - at least 10 dB
+     - extracted cores, ``iq_wake``
+   * - Gain imbalance, nominal devices
+     - 0.0001 dB
+     - 0.016 dB
+     - 0.023 dB
+     - at most 0.1 dB
+     - extracted cores, ``iq_core``
+   * - Phase error from 90 degrees, nominal devices
+     - 0.31 deg
+     - 0.61 deg
+     - 0.03 deg
+     - at most 1 deg
+     - extracted cores, ``iq_core``
+   * - Image rejection from the two above
+     - 51.5 dB
+     - 45.3 dB
+     - 57.4 dB
+     -
+     - calculated
+   * - Residual offset after calibration, larger channel
+     - 0.79 mV
+     - 0.72 mV
+     - 0.86 mV
+     - at most 8 mV
+     - extracted cores, ``iq_wake``
+   * - Enable to ready
+     - 749.5 ns
+     - 749.6 ns
+     - 749.4 ns
+     - at most 1000 ns
+     - extracted cores, ``iq_wake``
+   * - Analog supply current, calibrated, LO running
+     - 13.47 mA
+     - 11.32 mA
+     - 16.08 mA
+     - at most 15 mA at tt
+     - extracted cores, ``iq_wake``
+   * - Power-down current, both supplies
+     - -
+     - -
+     - 0.42 uA
+     - at most 2 uA at fast
+     - extracted cores, ``iq_powerdown``
+   * - Largest npn13G2 Vce over the whole run
+     - 1.111 V
+     - 1.294 V
+     - 1.079 V
+     - at most 1.5 V
+     - extracted cores, ``iq_wake``
+
+The image rejection is 10 log((1 + 2g cos p + g^2) / (1 - 2g cos p + g^2))
+for a gain ratio g and a phase error p. The current row is judged at tt as
+the single mixer's is. At fast, 3.6 V and 85 C the pair draws 16.1 mA,
+because every bias current rises with the supply's corner and the
+temperature. The slow Vce peak is on a quad of the I core in the 0 dBm
+burst, as in the single mixer. In the supply ramp the pair's largest Vce is
+1.109 V at tt and 1.247 V at slow, on the first CML stage of the LO
+buffer. The whole-pair run steps at 20 ps, which reads the IF phase up to
+about a degree off, so its phase figures are not quoted.
+
+Over ten fixed-seed mismatch samples at tt (``iq_core`` with its samples),
+the gain imbalance reads 0.006 to 0.433 dB and the phase error 0.11 to
+1.79 degrees. The pair's rows allow 0.3 dB and 2 degrees in every sample.
+Sample 3 misses the gain row at 0.433 dB and is on the pending list. The
+image rejection of the samples is 32.1 to 55.9 dB, with sample 3 the
+lowest. The spread comes from the RF pairs: the kit draws each npn13G2
+instance's area with a 10 % sigma, and its own emitter resistance is part
+of the degeneration.
+
+.. figure:: img/iq_outputs.png
+   :width: 80%
+
+   I and Q IF outputs of ``iq_wake`` at tt over its gain window, with
+   -30 dBm at 2.44 GHz (extracted cores), averaged over one LO period. Q
+   leads I by 90 degrees.
 
 Layout
 ------
@@ -527,8 +697,28 @@ is given, and none from a conversion gain run:
      - 1.84 mV
 
 The model reads 0.09 to 0.12 dB above a 100 ns transistor run of the
-extracted core with its RF input, LO buffer, bias and clamp. At tt and
--20 dBm a tone it gives IM3 at -46.13 dBc, against -46.08 dBc from a
-transistor two-tone run of the same core (reltol 1e-4, 5 ps step limit,
-1 us record, outside CI). The model has no noise, no supply or enable
+extracted core with its RF input, LO buffer, bias and clamp. The
+transistor two-tone runs of ``make two_tone`` (the extracted core in the
+macro's fixture with its DAC and comparator, reltol 1e-4, 1 us record,
+outside CI) read at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone level
+     - Transistors, lower and upper IM3, 5 ps
+     - The same, 2.5 ps
+     - Model
+   * - -25 dBm
+     - -63.8, -65.9 dBc
+     - -63.7, -65.8 dBc
+     - -57.7 dBc
+   * - -20 dBm
+     - -48.2, -48.6 dBc
+     - -48.2, -48.6 dBc
+     - -46.1 dBc
+
+The comparator on the IF nodes takes about 6 dB off the transistors' IM3 at
+-25 dBm. Without it the same fixture reads -57.4 dBc, as the model does,
+so the model's IIP3 is the safer figure (see the design notes). The model has no noise, no supply or enable
 pins, and no wake-up; it describes the macro after calibration.

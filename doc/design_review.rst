@@ -4,7 +4,7 @@ Design review findings
 The plan of the macro went through a design review before any circuit was
 drawn, and a second set of cases came in later from a reading of the plan.
 This page tracks each finding against the circuit as it now stands. Figures
-are from the CI run of ``.ci/run`` at commit bf639cc, in which every
+are from the CI run of ``.ci/run`` at commit 0435175, in which every
 whole-circuit bench simulates the extracted layout of the Gilbert core
 inside the schematics of the other blocks, unless a row says otherwise. A
 case marked *not built yet* is on the pending list, ``signoff/pending``.
@@ -30,7 +30,7 @@ Findings of the design review
        off, bleed on, tail off, core and bleed off) on a clock that runs
        for eight cycles after ``en`` falls. The bleed is released two
        cycles after the tail has settled.
-     - ``wake``, vce_max_v over the whole run: 1.175 V at tt, 1.301 V at
+     - ``wake``, vce_max_v over the whole run: 1.175 V at tt, 1.302 V at
        slow, 1.141 V at fast, with the shutdown phase at 1.163, 1.205 and
        1.127 V. The reset testbench's own rows wake_order and
        shutdown_order check both orders on the RTL (0 and 0). The
@@ -43,8 +43,8 @@ Findings of the design review
      - ``if_clamp``, two Nx=10 npn13G2 diodes each way across the IF
        outputs, with R_L raised to 540 ohm (see the design notes).
      - ``wake``, 0 dBm burst inside the vce_max_v window. The burst phase
-       reads 1.165 V at tt, 1.301 V at slow and 1.125 V at fast; at slow it
-       holds the peak of the whole run, on the quad at 929 ns.
+       reads 1.165 V at tt, 1.302 V at slow and 1.125 V at fast; at slow it
+       holds the peak of the whole run, on the quad at 1038 ns.
    * - 3
      - A clock-gating cell keeps toggling its own clock inverters, about
        0.7 uA at 50 MHz and the fast corner.
@@ -58,7 +58,7 @@ Findings of the design review
        Nx=1 RF pair falls below the gain row at the slow corner.
      - blocks the gain row at Nx=1
      - RF pair at Nx=4 with 30 ohm rppd emitter resistors.
-     - ``convert`` gain_db on the extracted core: 15.18 dB at tt, 15.31 dB
+     - ``wake`` gain_db on the extracted core: 15.18 dB at tt, 15.32 dB
        at slow, 15.06 dB at fast. ``core`` gain_db, the drawn core alone
        with its drive: 15.31, 15.46 and 15.18 dB.
    * - 5
@@ -67,9 +67,10 @@ Findings of the design review
      - degrades the CI aim
      - Sinusoidal RF and LO behind 100 ohm. The step limit was raised to
        20 ps after a comparison run (see the design notes).
-     - The slow ``convert`` run took 759 s on one thread in the CI run,
-       with all 8 cores busy. The whole of CI took 2210 s and 181
-       CPU-minutes (see the README for the earlier runs).
+     - The slow ``wake`` run, which now holds the conversion, took 643 s
+       on one thread in the CI run with the other runs sharing the
+       machine. The whole of CI took 2082 s and 172 CPU-minutes (see the
+       README).
    * - 6
      - A sign-comparator search leaves up to a whole code, and the offset
        budget used too large a load resistance.
@@ -81,7 +82,7 @@ Findings of the design review
        load in place.
      - ``wake`` offset_mv: 0.79 mV at tt, 0.73 mV at slow, 0.87 mV at
        fast. ``calibrate`` offset_mv in ten mismatch samples at tt: at most
-       3.51 mV. ``dac`` span_mv: 45.10 mV at slow, the smallest.
+       3.52 mV. ``dac`` span_mv: 45.10 mV at slow, the smallest.
 
 Cases from the second reading
 -----------------------------
@@ -124,7 +125,7 @@ Cases from the second reading
        raises the quad's Vce instead of lowering it, because the quad
        emitters follow the bases. R_L was raised to 540 ohm and the clamp
        widened instead (see the design notes). ``wake`` vce_max_v covers it
-       at every corner: 1.175 V at tt, 1.301 V at slow (the quad, in the
+       at every corner: 1.175 V at tt, 1.302 V at slow (the quad, in the
        burst), 1.141 V at fast.
 
 Findings of the review of the drawn core, model and flow plan
@@ -164,9 +165,10 @@ Findings of the review of the drawn core, model and flow plan
        with the old leg (see the design notes).
      - ``wake`` on the extracted core, largest Vce of the supply ramp:
        0.963 V at tt, 1.113 V at slow, 0.835 V at fast. Over the whole run:
-       1.175, 1.301 and 1.141 V, so the least margin is 199 mV. Our own row
-       vce_cold_high_supply (slow at 3.6 V): 1.273 V. The four crossings
-       read 1.100 to 1.272 V (``make crossings``, see the crossings record).
+       1.175, 1.302 and 1.141 V, so the least margin is 198 mV. Our own
+       row vce_cold_high_supply (slow at 3.6 V, ``wake_steps``): 1.252 V.
+       The four crossings read 1.100 to 1.273 V (``make crossings``, see
+       the crossings record).
    * - 9
      - A planted fault that shortens the RF pair's emitter resistors in
        the core's schematic moves nothing once the core is drawn.
@@ -203,19 +205,18 @@ Findings of the review of the drawn core, model and flow plan
        samples run ``calibrate``, the ``wake`` deck cut after its offset
        window.
      - A ``wake`` run at tt took 602 s with the merged extraction and 583 s
-       with the schematic core (hand runs). A ``calibrate`` sample took 423
-       to 505 s in CI. The ``model`` bench compares the model with a 100 ns
-       run of the extracted core and its drive, and took 64 to 70 s a
-       corner in CI. The whole of CI took 2210 s and 181 CPU-minutes, after
-       the records were cut where the LO runs and nothing is measured (see
-       the design notes and the README).
+       with the schematic core (hand runs). A ``calibrate`` sample took 319
+       to 347 s in CI. The ``model`` bench compares the model with a 100 ns
+       run of the extracted core and its drive, and took 52 to 63 s a
+       corner in CI. The whole of CI took 2082 s and 172 CPU-minutes with
+       the quadrature pair in it (see finding 15 and the README).
 
 Findings of the review of the quadrature pair plan
 --------------------------------------------------
 
-Figures in this table are from ``signoff sim`` runs of the final decks made
-while the pair was built, with the extracted core and every other block as
-schematic, unless a row names the CI run.
+Figures in this table are from the same CI run, except the ``lo_iq``
+figures and the crossings, which come from ``signoff sim`` runs of the final
+decks (the extracted core, every other block as schematic).
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +242,8 @@ schematic, unless a row names the CI run.
      - ``lo_iq``: the harmonic at the split is -43.6, -44.4 and -42.6 dBc
        (tt, slow, fast) with -30.8 dBc at the pins. ``iq_core``
        phase_error_deg: 0.31, 0.61 and 0.03 degree; at the four crossings
-       0.03 to 0.62 degree.
+       0.03 to 0.62 degree. The planted fault that uncrosses the Q stage
+       fails iq_phase_error.
    * - 13
      - The kit draws each npn13G2 instance's area with a 10 % sigma, so
        the RF pairs alone give about 0.12 dB of sigma in the I/Q gain
@@ -263,11 +265,12 @@ schematic, unless a row names the CI run.
      - blocks iq_active_current above 0.8 mA a follower
      - The four followers run at 0.4 mA, sized from the quad's switching
        at slow with -3 dBm of LO (12 V_T of drive at 0.4 mA, 11.1 V_T at
-       0.2 mA). Two 0.3 mA and 0.5 mA CML stages per channel and the
+       0.2 mA, in scratch runs of ``lo_iq_weak`` before the first stage's
+       loads were raised). Two 0.3 mA and 0.5 mA CML stages per channel and the
        0.5 mA LO bias leg bring ``lo_buffer_iq`` to 4.06 mA at tt, against
        about 3.3 mA for ``lo_buffer``.
-     - ``iq_wake`` idda_ma at tt: 13.47 mA (LO buffer before the first
-       stage's load was raised; see the CI figure in the README).
+     - ``iq_wake`` idda_ma at tt: 13.47 mA, of which ``lo_buffer_iq``
+       draws 4.06 mA (``lo_iq`` at tt).
    * - 15
      - A whole pair run is about twice a ``wake`` run, so the cold
        high-supply ``wake`` run and three pair runs would take CI past its
@@ -277,6 +280,6 @@ schematic, unless a row names the CI run.
        the shorter ``wake_steps`` record, the long transient decks use
        KLU, ``iq_wake`` has the cut shape of ``wake``, and the pair's
        power-down current has its own record at fast.
-     - The CI run's wall and CPU time, in the README. In hand runs
-       ``iq_wake`` took 902, 1185 and 963 s (tt, slow, fast), ``iq_core``
-       32 to 43 s a run and ``iq_powerdown`` 539 s.
+     - CI took 2082 s and 172 CPU-minutes with the pair. ``iq_wake`` took
+       893, 1104 and 991 s (tt, slow, fast), ``iq_core`` 29 to 39 s a run,
+       ``iq_powerdown`` 471 s and ``wake_steps`` 188 s.

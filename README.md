@@ -30,6 +30,24 @@ the supply ramp is 1.15 V at the cold corner with a 3.6 V supply.
  clk, en, rst_n --> and2 clock gate --> cal_sequencer (vddl) <-----------+ --> ready, trim[5:0]
 ```
 
+The quadrature pair `mixer_iq` is a second top level for the zero-IF
+receiver, built from the same leaves. One RF input drives two drawn cores,
+and one LO buffer, `lo_buffer_iq`, low-passes the LO, splits it in an RC-CR
+network and limits each branch in two CML stages, so the quads switch
+90 degrees apart. Each channel has its own clamp, offset DAC and comparator,
+and the sequencer, built with two channels, calibrates both at once in the
+same 37 cycles.
+
+```
+                        +--> gilbert_core I --> ifi_p/ifi_n  (if_clamp, offset_dac, comparator)
+ rf_p/rf_n --> rf_input +
+                        +--> gilbert_core Q --> ifq_p/ifq_n  (if_clamp, offset_dac, comparator)
+                                  ^ lob_i_p/n       ^ lob_q_p/n
+ lo_p/lo_n --> lo_buffer_iq: low-pass, RC-CR, two CML stages a channel, four followers
+               ptat_bias, and bias_q with the Q channel's outputs from the same core
+ clk, en, rst_n --> and2 gate --> cal_sequencer (CHANNELS = 2) --> ready, trim_i[5:0], trim_q[5:0]
+```
+
 ## Results
 
 Every whole-circuit figure below is from the extracted layout of the
@@ -38,9 +56,10 @@ the schematics of the other blocks, simulated in ngspice 45 with the kit
 models, junction areas and estimated wire loads between the blocks. The
 iip3 and model_gain rows come from the Verilog-A model, whose parameters the
 `model` bench takes from block runs at the same corner. "CI" is the run of
-`.ci/run` on a clean clone at commit bf639cc on 2026-12-25, with an empty
-HOME. It ended SIGNOFF PASS for both `signoff/gilbert_core.toml` and
-`signoff/mixer.toml`. signoff's own tables
+`.ci/run` on a clean clone at commit 0435175 on 2026-12-25, with an empty
+HOME. It ended SIGNOFF PASS for `signoff/gilbert_core.toml` and SIGNOFF
+OPEN for `signoff/mixer.toml`, whose only failing row is the pair's gain
+imbalance in one mismatch sample, on the pending list. signoff's own tables
 say "met on the schematic" for the macro rows, because every block except
 the core has no layout. The active current at slow and fast, and the Vce of
 each phase, are figures of the same `wake` runs that the rows do not judge.
@@ -51,14 +70,14 @@ that corner.
 |---|---|---|---|---|---|
 | function_typical: wakes, calibrates and converts | at least 1 | 1 | - | - | extracted core |
 | function_corners | at least 1 | 1 | 1 | 1 | extracted core |
-| gain, RF 2.44 GHz to IF 20 MHz, whole circuit | at least 10 dB | 15.18 dB | 15.31 dB | 15.06 dB | extracted core |
+| gain, RF 2.44 GHz to IF 20 MHz, whole circuit | at least 10 dB | 15.18 dB | 15.32 dB | 15.06 dB | extracted core |
 | core_gain, the core with its RF input, LO buffer and bias | at least 10 dB | 15.31 dB | 15.46 dB | 15.18 dB | extracted core |
 | offset after calibration | at most 8 mV | 0.79 mV | 0.73 mV | 0.87 mV | extracted core |
-| offset_mismatch, 10 samples of `calibrate` | at most 8 mV | worst 3.51 mV (least 0.11 mV) | - | - | extracted core |
+| offset_mismatch, 10 samples of `calibrate` | at most 8 mV | worst 3.52 mV (least 0.11 mV) | - | - | extracted core |
 | ready_time | at most 1000 ns | 749.5 ns | 749.6 ns | 749.4 ns | extracted core |
 | powerdown_current, after a wake and shutdown | at most 2 uA | - | - | 0.24 uA | extracted core |
 | active_current | at most 15 mA | 8.33 mA | 7.02 mA (not judged) | 9.93 mA (not judged) | extracted core |
-| vce, largest npn13G2 Vce over the whole wake run | at most 1.5 V | 1.175 V | 1.301 V | 1.141 V | extracted core |
+| vce, largest npn13G2 Vce over the whole wake run | at most 1.5 V | 1.175 V | 1.302 V | 1.141 V | extracted core |
 | dac_span | at least 20 mV | 48.33 mV | 45.10 mV | 51.64 mV | extracted core |
 | startup of the PTAT core | at least 1 | 1 | 1 | 1 | schematic |
 | stability, bias loop phase margin | at least 60 deg | 180 deg | 180 deg | 180 deg | schematic |
@@ -70,12 +89,41 @@ that corner.
 | logic_violations, routing and antenna | at most 0 | 0 | - | - | routed sequencer |
 | drift_stretch (stretch), 10 samples | at most 10 mV | worst 0.47 mV (least 0.04 mV) | - | - | extracted core |
 | iip3_stretch (stretch) | at least 5 dBm | 4.03 dBm (missed) | 3.12 dBm (missed) | 5.02 dBm | model |
-| vce_cold_high_supply (own row), slow at 3.6 V | at most 1.5 V | - | 1.273 V | - | extracted core |
+| vce_cold_high_supply (own row), slow at 3.6 V, `wake_steps` | at most 1.5 V | - | 1.252 V | - | extracted core |
 | latchup_ties, LU.b by our own script (own row) | at most 0 | 0 | - | - | drawn core |
 | wide_metal_spacing, by our own script (own row) | at most 0 | 0 | - | - | drawn core |
 | reset_state (own row) | at most 0 | 0 | - | - | RTL (Icarus) |
 | wake_order (own row) | at most 0 | 0 | - | - | RTL (Icarus) |
 | shutdown_order (own row) | at most 0 | 0 | - | - | RTL (Icarus) |
+
+The quadrature pair's rows are the project's own, in `signoff/mixer.toml`
+beside the specification's. Gain imbalance and phase error come from
+`iq_core`, the pair's signal path from its operating point with the LO's
+third harmonic at -30 dBc. The whole-pair rows come from `iq_wake`, and
+the power-down current from `iq_powerdown`.
+
+| Row | Limit | tt | slow | fast | From |
+|---|---|---|---|---|---|
+| iq_function: the pair wakes, calibrates both channels and converts | at least 1 | 1 | 1 | 1 | extracted cores |
+| iq_gain, the smaller channel | at least 10 dB | 15.13 dB | 15.26 dB | 15.01 dB | extracted cores |
+| iq_gain_imbalance, nominal devices | at most 0.1 dB | 0.0001 dB | 0.016 dB | 0.023 dB | extracted cores |
+| iq_phase_error, nominal devices | at most 1 deg | 0.31 deg | 0.61 deg | 0.03 deg | extracted cores |
+| iq_gain_imbalance_mismatch, 10 samples | at most 0.3 dB | worst 0.433 dB, sample 3 (missed, pending) | - | - | extracted cores |
+| iq_phase_error_mismatch, 10 samples | at most 2 deg | worst 1.79 deg | - | - | extracted cores |
+| iq_offset, the larger channel | at most 8 mV | 0.79 mV | 0.72 mV | 0.86 mV | extracted cores |
+| iq_ready_time | at most 1000 ns | 749.5 ns | 749.6 ns | 749.4 ns | extracted cores |
+| iq_active_current | at most 15 mA | 13.47 mA | 11.32 mA (not judged) | 16.08 mA (not judged) | extracted cores |
+| iq_powerdown_current | at most 2 uA | - | - | 0.42 uA | extracted cores |
+| iq_vce, over the whole pair run | at most 1.5 V | 1.111 V | 1.294 V | 1.079 V | extracted cores |
+| iq_logic_bench, two channels | at most 0 | 0 | - | - | RTL (Icarus) |
+| iq_logic_reset, two channels (own addition) | at most 0 | 0 | - | - | RTL (Icarus) |
+| iq_logic_slack, routed two-channel sequencer | at least 0 ns | 0.1245 ns (hold, fast) | - | - | routed sequencer |
+| iq_logic_violations | at most 0 | 0 | - | - | routed sequencer |
+
+The pair draws 16.08 mA at fast (3.6 V, 85 C), over the 15 mA that its row
+judges at tt, because every bias current rises at that corner. The
+imbalance and phase error give 45 to 57 dB of image rejection at the
+corners and 32 to 56 dB in the mismatch samples (see the datasheet).
 
 The drawn core is 67.1 um by 79.2 um (5311 um2), has no DRC error in the
 kit's deck, matches its schematic in LVS and carries 200.5 fF of extracted
@@ -87,16 +135,18 @@ fails logic_bench. The datasheet, `doc/datasheet.rst`, gives the
 characteristics, the sequence and the typical curves.
 
 The largest Vce of each phase of the `wake` run (CI) shows where the margin
-to 1.5 V is smallest:
+to 1.5 V is smallest. The slow corner at 3.6 V is the shorter `wake_steps`
+record, which stops after a shutdown from the first trial and holds no
+search window or burst.
 
 | Phase | tt | slow | fast | slow at 3.6 V |
 |---|---|---|---|---|
 | supply ramp, `en` low | 0.963 V | 1.113 V | 0.835 V | 1.152 V |
 | wake steps | 1.175 V | 1.215 V | 1.141 V | 1.252 V |
-| search and offset window | 1.162 V | 1.205 V | 1.124 V | 1.215 V |
-| 0 dBm burst | 1.165 V | 1.301 V | 1.125 V | 1.273 V |
-| shutdown | 1.163 V | 1.205 V | 1.127 V | 1.215 V |
-| peak device | LO follower, 369 ns | quad, 929 ns | LO follower, 368 ns | quad, 928 ns |
+| search, offset window and -30 dBm tone | 1.162 V | 1.205 V | 1.124 V | - |
+| 0 dBm burst | 1.165 V | 1.302 V | 1.125 V | - |
+| shutdown | 1.162 V | 1.205 V | 1.126 V | 1.215 V |
+| peak device | LO follower, 369 ns | quad, 1038 ns | LO follower, 368 ns | LO follower, 370 ns |
 
 The bias loop gain peaks at -9.3 dB (tt), -9.1 dB (slow) and -9.3 dB (fast)
 in CI, so it never reaches 0 dB and the margin row reads 180 degrees.
@@ -104,7 +154,8 @@ The crossings of the specification's ranges are recorded in
 `doc/crossings.rst`.
 
 Rows not met or not yet measurable are listed with their reasons in
-`signoff/pending`, which CI prints. It is empty now.
+`signoff/pending`, which CI prints. It holds one row, the pair's gain
+imbalance in mismatch sample 3.
 
 ## Ports
 
@@ -121,6 +172,11 @@ Rows not met or not yet measurable are listed with their reasons in
 | rst_n | input | vddl | active-low reset of the sequencer, held low while the supplies rise |
 | ready | output | vddl | high once the trim is found |
 | trim[5:0] | output | vddl | the trim code, for test |
+
+`mixer_iq` has the same ports, with ifi_p, ifi_n (I) and ifq_p, ifq_n (Q)
+in place of if_p and if_n, each rated for the same load, and trim_i[5:0]
+and trim_q[5:0] in place of trim[5:0]. The Q IF leads the I IF by
+90 degrees for an RF above the LO.
 
 ## Operation
 
@@ -157,7 +213,8 @@ is on the pending list.
 
 Two commands do the whole set-up on a fresh machine. The first installs
 what is missing, builds the sequencer, the core's GDS and its extraction,
-and runs the main bench, `convert`, at the typical corner:
+and runs the main bench, `wake` (wake-up, calibration, a -30 dBm
+conversion, a 0 dBm burst and power-down), at the typical corner:
 
     make convert
 
@@ -173,52 +230,67 @@ Other targets are `make layout` (GDS, Magic's extraction and the merged
 netlist into `build/`), `make model` (the model's OSDI file), `make flow`
 (the sequencer through the OpenROAD flow into `build/flow`), `make images`
 (the picture of the drawn core), `make plots` (the datasheet's curves from
-the last sign-off run) and `make crossings` (the block benches at the
-crossings of the specification's ranges, outside CI).
+the last sign-off run), `make crossings` (the block benches and the pair's
+`iq_core` at the crossings of the specification's ranges, outside CI) and
+`make two_tone` (transistor two-tone runs of the macro's fixture at tt,
+outside CI, about 30 minutes on four cores).
 
 ### Run time
 
-The CI run at bf639cc took 2210 s of wall time on the 8-core machine and
-10849 s of user CPU time (181 CPU-minutes, against the budget of 200 that
-lets CI land within 120 minutes on two cores). That is 410 s over the
-30-minute aim. The macro's sign-off took 2017 s of it. Its last run, the
-`wake` run of our own row at the slow corner and 3.6 V, started 1188 s in
-and ran 828 s, because signoff starts the runs of a row's `at` values after
-every corner. Every other macro run had ended 1342 s in.
+The CI run at 0435175 took 2082 s of wall time on the 8-core machine and
+10340 s of user CPU time (172 CPU-minutes, against the budget of 200 that
+lets CI land within 120 minutes on two cores). That is 282 s over the
+30-minute aim. The pole of the wall time is the pair's `iq_wake` run at
+slow, which took 1104 s and started once the single mixer's runs had
+freed the cores.
 
-Two earlier runs on the same day, at 62fb75f and a62047d, took 2440 s and
-2690 s of wall time and 200.0 and 214.1 CPU-minutes, and their figures agreed to the
-last digit. The machine ran slower than on earlier days: the same `calibrate`
-sample deck took 382 to 420 s in the runs of 08e00e8 and 6a4ea2c (159 and
-171 CPU-minutes), and 463 to 548 s in those two. We therefore cut the
-records where the LO runs and nothing is measured (see the design notes):
-`convert` takes its tone straight after `ready`, the offset window is
-50 ns, the `wake` burst follows that window, and the `core` bench starts
-from its operating point. In the run at bf639cc the `calibrate` samples
-took 423 to 505 s, `convert` 527 to 759 s and `wake` 676 to 919 s. The
-model bench took 64 to 70 s a corner and the flow 86 s. A last run at
-3c7742c, whose only change over bf639cc is that the model bench calls the
-convert bench's gain measurement, gave the same figures in 1988 s of wall
-time and 9435 s of user time (157 CPU-minutes).
+Single-thread run times in that run, read from the run folders' file
+times while the other runs shared the machine:
 
-The merged-finger extraction costs little. A `wake` run at tt with
-`signoff sim ... --corner tt --samples 0` took 602 s with the extracted
-core and 583 s with its schematic, both on one thread while other runs
-shared the machine. The slow-corner `convert` run (design review finding 5)
-took 759 s in the CI run, read from its run folder's file times.
+| Bench | Runs | Seconds a run |
+|---|---|---|
+| `calibrate` | 10 mismatch samples at tt | 319 to 347 |
+| `wake` | tt, slow, fast | 515, 643, 539 |
+| `wake_steps` | slow at 3.6 V | 188 |
+| `powerdown` | fast | 217 |
+| `iq_wake` | tt, slow, fast | 893, 1104, 991 |
+| `iq_powerdown` | fast | 471 |
+| `iq_core` | tt, slow, fast and 10 samples at tt | 29 to 39 |
+| `model` | tt, slow, fast | 52 to 63 |
+| `drift` | 10 mismatch samples at tt | 44 to 48 |
+| `flow` | both widths, two threads each | 120 |
+
+The pair added about 100 CPU-minutes, and the single mixer gave back most
+of it (see the design notes). `convert` is folded into `wake`, which saves
+a whole-circuit run at each corner (527 to 759 s each in the CI run at
+bf639cc). The cold high-supply row reads the 660 ns `wake_steps` record
+instead of a whole `wake` run at slow and 3.6 V (828 s at bf639cc). The
+`wake`, `wake_steps`, `calibrate`, `powerdown` and `core` decks and the
+pair's `iq_wake` and `iq_powerdown` use KLU, which gave the same figures
+as Sparse and took 3 to 25 % less time in side-by-side runs. The last
+CI runs before the pair, at bf639cc and 3c7742c, took 181 and
+157 CPU-minutes.
+
+A first CI run of the same work at d987245 took 2073 s and 10362 s of user
+time (173 CPU-minutes) and failed: the model's transistor run lost its
+operating point at fast with KLU, and two drift samples tripped the drift
+bench's error check on a warning that named the net `mirror_gate`. Both
+decks went back to Sparse and the check asks for the word "error" (see
+the design notes). Every other figure of the two runs is the same.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per analog block, and the top level `mixer.spice` |
-| `rtl/` | the sequencer and its d_cosim wrapper |
+| `cells/` | one SPICE subcircuit per analog block, and the top levels `mixer.spice` and `mixer_iq.spice` |
+| `rtl/` | the sequencer and its d_cosim wrappers for one and two channels |
 | `model/` | the Verilog-A model of the mixer |
 | `flow/` | the OpenROAD flow script of the sequencer, its configuration and constraints |
 | `benches/` | ngspice testbenches |
 | `measure/` | post-processing of the benches and the command benches (model, flow, sequencer, drift), in Python |
 | `layout/` | the script that draws the Gilbert core, the finger merge of its extraction, our own rule checks and the picture script |
 | `crossings/` | the corners and configurations of `make crossings` |
+| `sweeps/` | the configuration of `make two_tone` |
 | `signoff/` | the sign-off configurations, the specification's limits and the pending list |
 | `tests/` | unit tests of `measure/`, their inputs in `tests/cases/`, and planted faults |
 | `doc/` | the datasheet with its curves and their script, design notes, the design review table and the crossings record |
