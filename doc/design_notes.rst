@@ -164,7 +164,7 @@ Tail floorplan
    A single tail row of 80 fingers was 118 um long and left most of the
    core empty (8721 um2). The tail is now two mirrored rows of 20 + 1 + 20
    fingers on a shared gate bar, with one reference finger in the middle of
-   each row, and the core is 67.1 um by 79.2 um (5311 um2).
+   each row, and the core was then 67.1 um by 79.2 um (5311 um2).
 
 Merged fingers
    Magic extracts every MOS finger as a device of its own, so the tail alone
@@ -172,8 +172,40 @@ Merged fingers
    ``layout/merge_fingers.py`` on Magic's netlist. It turns each finger so
    that its source is on the bulk net, sums w, ng, areas and perimeters of
    fingers that share model, nets and length, and keeps every parasitic
-   capacitor. The 92 extracted devices become 12, and the merged netlist
-   carries the same 200.5 fF of wiring capacitance as Magic's.
+   capacitor. The 104 extracted devices become 24, and the merged netlist
+   carries the same 222.3 fF of wiring capacitance as Magic's. The RF
+   units share no nets, so each stays an instance of its own and keeps its
+   own mismatch draw.
+
+RF pair in unit devices
+   The kit draws each npn13G2 instance's area with a 10 % sigma whatever
+   its Nx, so one Nx = 4 device a side matched no better than an Nx = 1.
+   Each side of the RF pair is now four Nx = 1 units, each over its own
+   111 ohm rppd (w = 2.5 um, l = 0.8 um), which keeps the emitter area, the
+   device's own emitter resistance and the 28 ohm a side of the single
+   resistor. The eight units stand in one row at a 7.5 um pitch in the
+   order p n n p p n n p, so both sides have their centroid on the core's
+   axis. The bases reach two Metal1 tracks between the row and the
+   resistors, and the collectors two Metal3 tracks above the row, from
+   which Metal4 rises to the quad's emitter junctions. With mismatch on the
+   RF units alone (``mm_ok = 0`` on every other kit device, *scratch*
+   copies of the ten ``iq_core`` samples at tt), the I/Q gain imbalance
+   read 0.002 to 0.357 dB with the single devices (0.18 dB rms) and 0.010
+   to 0.185 dB with the units (0.08 dB rms).
+
+   Signoff names an extracted net after the schematic only where the match
+   is unique, and the four units of a side can be exchanged, so their
+   emitter nets came out as ``emitter_``, ``emitter__`` and so on. The
+   script labels each emitter drop ``em_p1`` to ``em_n4`` on Metal2, and
+   the merged netlist then keeps the schematic's device and net names,
+   which the Vce probes need.
+
+   The core grew to 67.1 um by 87.6 um (5875 um2) and its extracted
+   wiring to 222.3 fF. The collector tracks span the row, so each quad
+   emitter node carries 18.5 fF (col_p) and 17.9 fF (col_n) instead of
+   9.8 fF, which costs about 0.02 dB of gain. The six extra devices a side
+   made a ``wake`` run at tt take 714 s of CPU against 668 s (*scratch*,
+   both runs side by side on the same machine).
 
 Extraction path
    With ``extracted`` set, ``signoff extract`` writes the project's netlist

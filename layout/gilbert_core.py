@@ -20,7 +20,7 @@ CONT = (6, 0)
 THICK_OXIDE = (44, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
 PIN = {1: (8, 2), 2: (10, 2)}
-TEXT = {1: (8, 25), 4: (50, 25)}
+TEXT = {1: (8, 25), 2: (10, 25), 4: (50, 25)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 
 # rules, um
@@ -35,9 +35,10 @@ VIA_PAD = VIA_SIZE + 2 * METAL_OVER_VIA
 THICK_OXIDE_OVER_ACTIV = 0.34
 
 # devices
-NPN = {"Nx": 4}
+QUAD_NPN = {"Nx": 4}
+RF_UNIT = {"Nx": 1}
 LOAD = {"w": "4u", "l": "8.2u"}
-EMITTER_RESISTOR = {"w": "10u", "l": "0.8u"}
+EMITTER_RESISTOR = {"w": "2.5u", "l": "0.8u"}
 TAIL_QUARTER = {"w": "100u", "l": "1u", "ng": "20"}
 REFERENCE_FINGER = {"w": "5u", "l": "1u", "ng": "1"}
 TIE_WIDTH = 0.78
@@ -59,7 +60,11 @@ COLLECTOR_LANDING = 1.1
 QUAD_X = 12.0
 COL_X = 4.0
 RISER_OFFSET = 2.5
-RF_X = 7.0
+RF_PITCH = 7.5
+RF_ORDER = "pnnppnnp"
+STUB = 0.6
+STUB_X = 2.2
+TRACK = 0.6
 LOAD_X = 5.0
 INNER_TIE_X = 20.5
 
@@ -134,10 +139,10 @@ def via_stack(box, low, high):
         cut_array(VIA[metal], box)
 
 
-def npn(x, y):
+def npn(x, y, params=QUAD_NPN):
     """One npn13G2 centred on x, emitter row on y, with its terminal shapes."""
-    outline = variant("npn13G2", NPN).dbbox()
-    device = place("npn13G2", NPN, x - outline.center().x, y)
+    outline = variant("npn13G2", params).dbbox()
+    device = place("npn13G2", params, x - outline.center().x, y)
     base, collector = shapes_of(device, PIN[1])
     emitter = shapes_of(device, PIN[2])[0]
     return {"c": collector, "b": base, "e": emitter,
@@ -218,33 +223,69 @@ def tail(y):
             "buses": buses}
 
 
+def tracks(spec, sides, bottom, left, right):
+    """Horizontal tracks stacked upwards from bottom, one a side in the order given."""
+    stacked = {}
+    for side in sides:
+        stacked[side] = rect(spec, left, bottom, right, bottom + TRACK)
+        bottom += TRACK + GAP
+    return stacked
+
+
 def rf_pair(y, tail_strap):
-    """RF pair on the axis, each emitter dropped onto its own resistor below."""
-    resistors = {"p": resistor(EMITTER_RESISTOR, -RF_X, y), "n": resistor(EMITTER_RESISTOR, RF_X, y)}
+    """Eight unit devices in one row, p and n interleaved about the axis, each over its own resistor.
+
+    Base tracks run on Metal1 between the row and the resistors, collector tracks on Metal3
+    above the row, so each unit reaches its nets by a short stub beside its emitter.
+    """
+    xs = [(index - (len(RF_ORDER) - 1) / 2) * RF_PITCH for index in range(len(RF_ORDER))]
+    resistors = [resistor(EMITTER_RESISTOR, x, y) for x in xs]
 
     # tail node
-    join = rect(METAL[1], resistors["p"]["bottom"].left, resistors["p"]["bottom"].bottom,
-                resistors["n"]["bottom"].right, resistors["p"]["bottom"].top)
+    join = rect(METAL[1], resistors[0]["bottom"].left, resistors[0]["bottom"].bottom,
+                resistors[-1]["bottom"].right, resistors[0]["bottom"].top)
     landing = rect(METAL[1], -TAIL_STRAP / 2, join.bottom - LANDING, TAIL_STRAP / 2, join.top)
     via_stack(db.DBox(landing.left, landing.bottom, landing.right, join.bottom), 1, 3)
     bar(METAL[3], 0, tail_strap.top, join.bottom, TAIL_STRAP)
 
-    # transistors, emitters straight down on Metal2
-    y_device = resistors["p"]["box"].top + GAP - variant("npn13G2", NPN).dbbox().bottom
-    devices = {}
-    for side, sign in (("p", -1), ("n", 1)):
-        device = npn(sign * RF_X, y_device)
-        terminal = resistors[side]["top"]
-        drop = bar(METAL[2], sign * RF_X, terminal.bottom, device["e"].bottom + METAL_OVER_VIA, IF_STRAP)
-        cut_array(VIA[1], db.DBox(drop.left, terminal.bottom, drop.right, terminal.top))
-        label(1, f"rfb_{side}", device["b"])
-        devices[side] = device
-    return devices
+    # base tracks, n nearer the row
+    base_tracks = tracks(METAL[1], ("p", "n"), resistors[0]["box"].top + GAP, xs[0], xs[-1] + STUB_X + STUB)
+    for side, track in base_tracks.items():
+        label(1, f"rfb_{side}", track)
+
+    # units, emitters straight down on Metal2
+    outline = variant("npn13G2", RF_UNIT).dbbox()
+    y_device = base_tracks["n"].top + GAP - outline.bottom
+    devices = [npn(x, y_device, RF_UNIT) for x in xs]
+    units = {"p": 0, "n": 0}
+    for side, device, terminal, x in zip(RF_ORDER, devices, resistors, xs):
+        drop = bar(METAL[2], x, terminal["top"].bottom, device["e"].bottom + METAL_OVER_VIA, STUB * 2)
+        cut_array(VIA[1], db.DBox(drop.left, terminal["top"].bottom, drop.right, terminal["top"].top))
+        units[side] += 1
+        label(2, f"em_{side}{units[side]}", drop)
+
+    # collector tracks, p farther from the row
+    collector_tracks = tracks(METAL[3], ("n", "p"), max(device["box"].top for device in devices) + GAP,
+                              xs[0] - STUB_X - STUB, xs[-1])
+
+    # stubs: base to the right on Metal1 and down on Metal2, collector to the left and up on Metal2
+    for side, device, x in zip(RF_ORDER, devices, xs):
+        base, collector = device["b"], device["c"]
+        rect(METAL[1], base.left, base.bottom, x + STUB_X + STUB / 2, base.top)
+        stub = bar(METAL[2], x + STUB_X, base_tracks[side].bottom, base.top, STUB)
+        cut_array(VIA[1], db.DBox(stub.left, base.bottom, stub.right, base.top))
+        cut_array(VIA[1], db.DBox(stub.left, base_tracks[side].bottom, stub.right, base_tracks[side].top))
+
+        rect(METAL[1], x - STUB_X - STUB / 2, collector.bottom, collector.right, collector.top)
+        stub = bar(METAL[2], x - STUB_X, collector.bottom, collector_tracks[side].top, STUB)
+        cut_array(VIA[1], db.DBox(stub.left, collector.bottom, stub.right, collector.top))
+        cut_array(VIA[2], db.DBox(stub.left, collector_tracks[side].bottom, stub.right, collector_tracks[side].top))
+    return collector_tracks
 
 
-def quad(y, rf):
+def quad(y, rf_tracks):
     """2 x 2 common centroid: if_p on one diagonal, if_n on the other."""
-    outline = variant("npn13G2", NPN).dbbox()
+    outline = variant("npn13G2", QUAD_NPN).dbbox()
     y_bottom = y - outline.bottom
     y_top = y_bottom + outline.height() + DEVICE_GAP
     devices = {
@@ -271,10 +312,9 @@ def quad(y, rf):
         bar(METAL[3], x, devices[lower]["e"].bottom, devices[upper]["e"].top, COL_STRAP)
         junction = db.DBox(x - COL_STRAP / 2, junction_y - COL_STRAP / 2, x + COL_STRAP / 2, junction_y + COL_STRAP / 2)
         cut_array(VIA[3], junction)
-        collector = rf[side]["c"]
-        landing = bar(METAL[1], x, collector.bottom, collector.top + COLLECTOR_LANDING, COL_STRAP)
-        via_stack(landing, 1, 4)
-        bar(METAL[4], x, landing.bottom, junction.top, COL_STRAP)
+        track = rf_tracks[side]
+        cut_array(VIA[3], db.DBox(x - COL_STRAP / 2, track.bottom, x + COL_STRAP / 2, track.top))
+        bar(METAL[4], x, track.bottom, junction.top, COL_STRAP)
 
     # collectors rise on Metal3 to the IF straps; the lower row's pass over the upper row
     risers = []
@@ -348,13 +388,13 @@ ring_right = tail_parts["right"] + RING_MARGIN + TIE_WIDTH
 lower_bus, upper_bus = tail_parts["buses"]
 rect(METAL[1], lower_bus.left, 0, lower_bus.right, lower_bus.top)
 rect(METAL[1], ring_left, upper_bus.bottom, ring_right, upper_bus.top)
-rf_devices = rf_pair(tail_parts["top"] + GAP + LANDING, tail_parts["strap"])
-quad_devices, quad_risers = quad(max(d["box"].top for d in rf_devices.values()) + GAP, rf_devices)
+rf_tracks = rf_pair(tail_parts["top"] + GAP + LANDING, tail_parts["strap"])
+quad_devices, quad_risers = quad(rf_tracks["p"].top + GAP, rf_tracks)
 supply_top = loads(max(d["box"].top for d in quad_devices.values()) + GAP, quad_risers)
 
 ring_top = supply_top + RING_MARGIN + TIE_WIDTH
 ring(ring_left, 0, ring_right, ring_top)
-inner_ties(min(d["box"].bottom for d in rf_devices.values()), ring_top)
+inner_ties(rf_tracks["p"].top + GAP, ring_top)
 
 OUTPUT.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(OUTPUT))
