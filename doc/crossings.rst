@@ -47,16 +47,14 @@ The reasons for each choice:
 Results
 -------
 
-All four crossings meet every row that applies to them. The single mixer's
-figures below are from one run of the target's ``bias``, ``dac``, ``wake``
-and ``powerdown`` benches and of ``core``, started at 17:36 UTC on
-2026-12-25 on the working tree over commit d7e5114 with the final decks of
-the single mixer (``convert`` folded into ``wake``, KLU). The ``iq_core``
-figures are from two runs of the same command for ``iq_core`` alone, at
-18:31 UTC (ff_passives_wcs) and 18:32 UTC (the other three), on the pair's
-final cells. In these runs the Gilbert core is its
-merged extraction (``build/extracted/gilbert_core_merged.spice``) and every
-other block is its schematic. ``bias`` does not contain the core.
+All four crossings meet every row that applies to them. The figures below
+are from one run of the whole target, started at 22:23 UTC on 2026-12-25 on
+the cells, benches and layout of commit d81c732, whose core has its RF pair
+in four unit devices a side. It
+took 15 minutes of wall time and 77 CPU-minutes with six jobs. In these
+runs the Gilbert core is its merged extraction
+(``build/extracted/gilbert_core_merged.spice``) and every other block is
+its schematic. ``bias`` does not contain the core.
 
 =========================  ============  ==========  ===============  ===============
 Figure                     ss_cold_high  ff_hot_low  ss_passives_bcs  ff_passives_wcs
@@ -65,32 +63,39 @@ bias.started               1             1           1                1
 bias.pm_deg                180           180         180              180
 dac.span_mv                45.36         51.48       49.29            47.65
 wake.functional            1             1           1                1
-wake.gain_db               15.39         14.98       14.92            15.23
-wake.offset_mv             0.736         0.864       0.814            0.781
+wake.gain_db               15.39         14.97       14.91            15.23
+wake.offset_mv             0.734         0.862       0.813            0.778
 wake.t_ready_ns            749.6         749.4       749.6            749.4
 wake.idda_ma               7.27          9.67        9.56             7.39
-wake.vce_ramp_v            1.152         0.827       1.112            0.891
+wake.vce_ramp_v            1.152         0.795       0.987            0.891
 wake.vce_wake_v            1.252         1.124       1.260            1.100
 wake.vce_search_v          1.215         1.116       1.240            1.090
-wake.vce_burst_v           1.273         1.116       1.242            1.093
-wake.vce_shutdown_v        1.215         1.118       1.240            1.093
-wake.vce_max_v             1.273         1.124       1.260            1.100
-powerdown.idd_ua           0.065         0.240       0.064            0.241
-core.gain_db               15.54         15.09       15.03            15.37
-iq_core.gain_db            15.53         15.05       15.04            15.19
+wake.vce_burst_v           1.271         1.116       1.242            1.094
+wake.vce_shutdown_v        1.215         1.118       1.240            1.092
+wake.vce_max_v             1.271         1.124       1.260            1.100
+powerdown.idd_ua           0.066         0.242       0.065            0.242
+core.gain_db               15.53         15.09       15.02            15.36
+iq_core.gain_db            15.50         15.02       15.01            15.17
 iq_core.imbalance_db       0.016         0.024       0.009            0.068
 iq_core.phase_error_deg    0.62          0.03        0.14             0.49
 =========================  ============  ==========  ===============  ===============
+
+Against the earlier run on the core with one RF device a side (17:36 and
+18:31 UTC the same day, commit d7e5114 and the pair's final cells), the
+gains moved by at most 0.03 dB, and the I/Q imbalance and phase error are
+the same at the precision of the table. The supply ramp's Vce fell from
+0.827 to 0.795 V at ff_hot_low and from 1.112 to 0.987 V at
+ss_passives_bcs, and the burst's from 1.273 to 1.271 V at ss_cold_high.
 
 The largest Vce of each ``wake`` run was on these devices:
 
 ================  ==========================  =========  ========
 Corner            Device                      Time       Phase
 ================  ==========================  =========  ========
-ss_cold_high      quad ``xcore.xq_sw2``       1088.2 ns  burst
+ss_cold_high      quad ``xcore.xq_sw1``       1063.2 ns  burst
 ff_hot_low        follower ``xlo.xq_ef_n``    370.3 ns   wake
-ss_passives_bcs   follower ``xlo.xq_ef_n``    367.0 ns   wake
-ff_passives_wcs   follower ``xlo.xq_ef_n``    372.4 ns   wake
+ss_passives_bcs   follower ``xlo.xq_ef_n``    367.4 ns   wake
+ff_passives_wcs   follower ``xlo.xq_ef_p``    372.6 ns   wake
 ================  ==========================  =========  ========
 
 The follower peaks come when the LO buffer is enabled and its bases settle

@@ -41,9 +41,9 @@ Block diagram
    * - Block
      - Contents
    * - ``gilbert_core``
-     - RF pair (Nx = 4) with 30 ohm rppd emitter resistors, Nx = 4 quad in
-       common centroid, sg13_hv tail at 4 mA, 540 ohm rppd IF loads. This
-       block is drawn.
+     - RF pair of four Nx = 1 units a side, each on a 111 ohm rppd emitter
+       resistor (28 ohm a side), Nx = 4 quad in common centroid, sg13_hv
+       tail at 4 mA, 540 ohm rppd IF loads. This block is drawn.
    * - ``if_clamp``
      - two Nx = 10 npn13G2 diodes each way across the IF outputs
    * - ``rf_input``
@@ -622,12 +622,13 @@ Layout
    :width: 50%
 
 The Gilbert core is drawn by ``layout/gilbert_core.py``. It measures
-67.1 um by 79.2 um (5311 um2), has no error in the kit's DRC deck, matches
-its schematic in LVS and carries 200.5 fF of extracted wiring capacitance
-(``make layout`` and the CI run). The quad is a 2 x 2 common centroid, and
-the RF pair with its emitter resistors sits on the axis below it. The
-other blocks are schematics with estimated wire loads, and the ports of the
-core are labelled on Metal1 inside it.
+67.1 um by 87.6 um (5875 um2), has no error in the kit's DRC deck, matches
+its schematic in LVS and carries 222.3 fF of extracted wiring capacitance
+(``make layout`` and the CI run). The quad is a 2 x 2 common centroid. The
+RF pair's eight units stand in one row below it in the order p n n p p n n
+p, each over its own emitter resistor, so both sides have their centroid
+on the core's axis. The other blocks are schematics with estimated wire
+loads, and the ports of the core are labelled on Metal1 inside it.
 
 Behavioural model
 -----------------

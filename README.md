@@ -125,9 +125,12 @@ judges at tt, because every bias current rises at that corner. The
 imbalance and phase error give 45 to 57 dB of image rejection at the
 corners and 32 to 56 dB in the mismatch samples (see the datasheet).
 
-The drawn core is 67.1 um by 79.2 um (5311 um2), has no DRC error in the
-kit's deck, matches its schematic in LVS and carries 200.5 fF of extracted
-wiring capacitance (CI). The planted faults were all caught in CI: the
+The drawn core is 67.1 um by 87.6 um (5875 um2), has no DRC error in the
+kit's deck, matches its schematic in LVS and carries 222.3 fF of extracted
+wiring capacitance (CI). Each side of its RF pair is four Nx = 1 units on
+emitter resistors of their own, in one row with both sides' centroids on
+the core's axis, because the kit draws each npn13G2 instance's area on its
+own and only separate units average the draw. The planted faults were all caught in CI: the
 swapped quad collectors fail LVS, the start-up drain on the wrong net fails
 startup, the short RF-pair emitter resistors fail iip3, the sequencer trim
 left out of the reset fails logic_reset, and the inverted search decision
