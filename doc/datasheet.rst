@@ -192,7 +192,7 @@ source column says whether it comes from the extracted layout of the
 Gilbert core (inside the schematics of the other blocks), from the
 schematic, from the Verilog-A model or from the routed sequencer, and names
 the bench that made it. Unless a figure says otherwise, it comes from the
-CI run of ``.ci/run`` at commit 0435175 on a clean clone. The RF and LO are driven from
+CI run of ``.ci/run`` at commit d54f889 on a clean clone. The RF and LO are driven from
 100 ohm differential sources, the LO at 2.42 GHz and 0 dBm, the RF at
 2.44 GHz and -30 dBm, into the rated IF load. Limits are the
 specification's. A dash means the figure was not taken at that corner.
@@ -208,41 +208,41 @@ specification's. A dash means the figure was not taken at that corner.
      - Limit
      - Source and run
    * - Voltage conversion gain, RF pins to IF pins
-     - 15.18 dB
-     - 15.32 dB
-     - 15.06 dB
+     - 15.17 dB
+     - 15.31 dB
+     - 15.05 dB
      - at least 10 dB
      - extracted core, ``wake``
    * - Conversion gain of the core with its RF input, LO buffer and bias
      - 15.31 dB
      - 15.46 dB
-     - 15.18 dB
+     - 15.17 dB
      - at least 10 dB
      - extracted core, ``core`` of the core's own configuration
    * - Conversion gain, model
-     - 15.41 dB
+     - 15.40 dB
      - 15.56 dB
-     - 15.27 dB
+     - 15.26 dB
      -
      - model, ``model``
    * - Model gain less transistor gain, magnitude
      - 0.10 dB
-     - 0.12 dB
+     - 0.11 dB
      - 0.09 dB
      - at most 0.5 dB
      - model against a 100 ns run of the extracted core with its drive and
        clamp, ``model``
    * - Input IP3, available source power
-     - 4.03 dBm
-     - 3.12 dBm
-     - 5.02 dBm
+     - 4.02 dBm
+     - 3.11 dBm
+     - 5.01 dBm
      - at least 0 dBm (stretch 5 dBm)
      - model, two tones at 2.440 and 2.441 GHz, -35 and -25 dBm a tone,
        IM3 slope 2.99, 3.00 and 2.98, ``model``
    * - IM3 at -20 dBm a tone, relative to one tone
      - -46.1 dBc
      - -45.2 dBc
-     - -42.5 dBc
+     - -42.4 dBc
      -
      - model, ``model``
    * - Input 1 dB compression point, available source power
@@ -252,9 +252,9 @@ specification's. A dash means the figure was not taken at that corner.
      -
      - model, ``model``
    * - Differential input impedance at 2.44 GHz
-     - 132 - j40 ohm
-     - 143 - j38 ohm
-     - 121 - j43 ohm
+     - 132 - j41 ohm
+     - 143 - j39 ohm
+     - 121 - j44 ohm
      -
      - extracted core loading the RF input, AC run of ``model``
    * - IF offset before calibration (trim at mid-scale)
@@ -265,18 +265,18 @@ specification's. A dash means the figure was not taken at that corner.
      - extracted core, ``wake``
    * - IF offset after calibration
      - 0.79 mV
-     - 0.73 mV
+     - 0.72 mV
      - 0.87 mV
      - at most 8 mV
      - extracted core, ``wake``
    * - IF offset after calibration, ten mismatch samples
-     - worst 3.52 mV
+     - worst 2.56 mV
      - -
      - -
      - at most 8 mV
      - extracted core, ``calibrate``
    * - IF offset before calibration, ten mismatch samples
-     - 0.58 to 8.67 mV
+     - 0.38 to 8.97 mV
      - -
      - -
      -
@@ -288,7 +288,7 @@ specification's. A dash means the figure was not taken at that corner.
      -
      - block runs of the DAC and the comparator without mismatch, ``model``
    * - Trimmed offset drift from 27 C to -40 C or 85 C, ten samples
-     - worst 0.47 mV
+     - worst 0.61 mV
      - -
      - -
      - at most 10 mV (stretch)
@@ -319,7 +319,7 @@ specification's. A dash means the figure was not taken at that corner.
      - extracted core, ``powerdown``
    * - Largest npn13G2 collector-emitter voltage over the whole wake run
      - 1.175 V
-     - 1.302 V
+     - 1.300 V
      - 1.141 V
      - at most 1.5 V
      - extracted core, ``wake``
@@ -359,7 +359,7 @@ The residual offset after calibration is the comparator's own offset plus
 up to one DAC code (about 1.7 mV), because a search driven by a sign
 comparator stops on one side of its trip point. A sample whose raw offset
 is already small can therefore come out a little larger after trim, as
-sample 1 does (1.49 mV before, 3.52 mV after).
+sample 7 does (0.38 mV before, 1.36 mV after).
 
 Power-up and power-down
 -----------------------
@@ -535,9 +535,9 @@ and ``iq_powerdown``. The limits are the pair's own rows in
      - Limit
      - Source and run
    * - Conversion gain, I and Q
-     - 15.13, 15.14 dB
-     - 15.26, 15.30 dB
-     - 15.02, 15.01 dB
+     - 15.10, 15.10 dB
+     - 15.23, 15.27 dB
+     - 14.99, 14.98 dB
      - at least 10 dB
      - extracted cores, ``iq_wake``
    * - Gain imbalance, nominal devices
@@ -547,15 +547,15 @@ and ``iq_powerdown``. The limits are the pair's own rows in
      - at most 0.1 dB
      - extracted cores, ``iq_core``
    * - Phase error from 90 degrees, nominal devices
-     - 0.31 deg
+     - 0.30 deg
      - 0.61 deg
      - 0.03 deg
      - at most 1 deg
      - extracted cores, ``iq_core``
    * - Image rejection from the two above
      - 51.5 dB
-     - 45.3 dB
-     - 57.4 dB
+     - 45.4 dB
+     - 57.3 dB
      -
      - calculated
    * - Residual offset after calibration, larger channel
@@ -579,7 +579,7 @@ and ``iq_powerdown``. The limits are the pair's own rows in
    * - Power-down current, both supplies
      - -
      - -
-     - 0.42 uA
+     - 0.43 uA
      - at most 2 uA at fast
      - extracted cores, ``iq_powerdown``
    * - Largest npn13G2 Vce over the whole run
@@ -600,13 +600,19 @@ buffer. The whole-pair run steps at 20 ps, which reads the IF phase up to
 about a degree off, so its phase figures are not quoted.
 
 Over ten fixed-seed mismatch samples at tt (``iq_core`` with its samples),
-the gain imbalance reads 0.006 to 0.433 dB and the phase error 0.11 to
-1.79 degrees. The pair's rows allow 0.3 dB and 2 degrees in every sample.
-Sample 3 misses the gain row at 0.433 dB and is on the pending list. The
-image rejection of the samples is 32.1 to 55.9 dB, with sample 3 the
-lowest. The spread comes from the RF pairs: the kit draws each npn13G2
-instance's area with a 10 % sigma, and its own emitter resistance is part
-of the degeneration.
+the gain imbalance reads 0.074 to 0.415 dB and the phase error 0.07 to
+1.60 degrees. The pair's rows allow 0.3 dB and 2 degrees in every sample.
+Samples 1, 4 and 8 miss the gain row (0.340, 0.311 and 0.415 dB), and the
+row is on the pending list. The image rejection of the samples is 32.4 to
+44.9 dB, with sample 8 the lowest. The kit draws each npn13G2 instance's
+area with a 10 % sigma, and both the RF pairs and the LO buffer's limiters
+turn that into gain imbalance. The RF pairs are four unit devices a side,
+which halved their share (0.08 dB rms with mismatch on the RF units alone,
+against 0.18 dB with one device a side). Most of the rest comes from the
+LO buffer's CML limiters (0.12 dB rms with mismatch on their npn13G2
+alone), and less from the MOS devices and the resistors (0.03 and
+0.04 dB rms). These are *scratch* runs of the ten samples, described in
+the design notes.
 
 .. figure:: img/iq_outputs.png
    :width: 80%
@@ -663,19 +669,19 @@ is given, and none from a conversion gain run:
      - fast
    * - coupling and termination
      - AC run of ``rf_input`` loaded by the core at 2.44 GHz
-     - 0.38 dB loss
-     - 0.29 dB loss
-     - 0.51 dB loss
+     - 0.40 dB loss
+     - 0.31 dB loss
+     - 0.53 dB loss
    * - I_T, R_E (with the device's own), G_m
      - DC sweep of the RF pair with the quad held switched
-     - 4.03 mA, 36.7 ohm, 19.7 mS
-     - 3.38 mA, 41.3 ohm, 18.4 mS
-     - 4.82 mA, 32.6 ohm, 21.5 mS
+     - 4.03 mA, 36.6 ohm, 19.8 mS
+     - 3.38 mA, 41.2 ohm, 18.4 mS
+     - 4.82 mA, 32.5 ohm, 21.5 mS
    * - quad emitter capacitance, each side
      - capacitors on col_p and col_n in the simulated netlist
-     - 9.8 fF
-     - 9.8 fF
-     - 9.8 fF
+     - 18.2 fF
+     - 18.2 fF
+     - 18.2 fF
    * - LO amplitude at the quad bases
      - transient run of ``lo_buffer``
      - 356 mV
@@ -683,9 +689,9 @@ is given, and none from a conversion gain run:
      - 383 mV
    * - R_out, C_out, each side
      - AC impedance of the IF nodes at 20 MHz
-     - 549 ohm, 34 fF
+     - 549 ohm, 35 fF
      - 598 ohm, 37 fF
-     - 500 ohm, 33 fF
+     - 500 ohm, 34 fF
    * - clamp series resistance
      - DC sweep of ``if_clamp`` about the IF level
      - 1.3 ohm
@@ -697,7 +703,7 @@ is given, and none from a conversion gain run:
      - 1.57 mV
      - 1.84 mV
 
-The model reads 0.09 to 0.12 dB above a 100 ns transistor run of the
+The model reads 0.09 to 0.11 dB above a 100 ns transistor run of the
 extracted core with its RF input, LO buffer, bias and clamp. The
 transistor two-tone runs of ``make two_tone`` (the extracted core in the
 macro's fixture with its DAC and comparator, reltol 1e-4, 1 us record,
@@ -711,11 +717,11 @@ outside CI) read at tt:
      - The same, 2.5 ps
      - Model
    * - -25 dBm
+     - -63.9, -65.9 dBc
      - -63.8, -65.9 dBc
-     - -63.7, -65.8 dBc
      - -57.7 dBc
    * - -20 dBm
-     - -48.2, -48.6 dBc
+     - -48.2, -48.5 dBc
      - -48.2, -48.6 dBc
      - -46.1 dBc
 

@@ -477,20 +477,24 @@ Transistor two-tone runs
    (bias, RF input, LO buffer, clamp, DAC at mid-scale, comparator with its
    strobe low, the macro's wire loads) from a dead supply, with two tones
    at 2.440 and 2.441 GHz from 250 ns and a 1 us record from 300 ns, at
-   reltol 1e-4 and step limits of 5 and 2.5 ps. At tt it read, for the
-   lower and upper product against its neighbouring tone:
+   reltol 1e-4 and step limits of 5 and 2.5 ps. On the core with unit RF
+   devices (the run started at 23:33 UTC on 2026-12-25 on the cells and
+   layout of commit d54f889) it read at tt, for the lower and upper
+   product against its neighbouring tone:
 
    ========  ==================  ==================  ==============
    Tone      5 ps                2.5 ps              model
    ========  ==================  ==================  ==============
-   -25 dBm   -63.76, -65.93 dBc  -63.73, -65.84 dBc  -57.72 dBc
-   -20 dBm   -48.20, -48.59 dBc  -48.22, -48.61 dBc  -46.14 dBc
+   -25 dBm   -63.87, -65.93 dBc  -63.80, -65.90 dBc  -57.71 dBc
+   -20 dBm   -48.16, -48.54 dBc  -48.17, -48.56 dBc  -46.10 dBc
    ========  ==================  ==================  ==============
 
    The two step limits agree within 0.1 dB, and the fundamentals are
-   within 0.07 dB of the model's (-15.32 against -15.26 dBV at -25 dBm).
-   The runs took 1054 to 1871 s each. The model's products come from the
-   ``model`` bench at tt (its -25 and -20 dBm records).
+   within 0.07 dB of the model's (-15.31 against -15.25 dBV at -25 dBm).
+   The runs took 1112 to 1854 s each. The model's products come from the
+   ``model`` bench at tt in the CI run at d54f889 (its -25 and -20 dBm
+   records). The earlier core, with one RF device a side, read within
+   0.11 dB of these figures.
 
    The transistors read 6 dB less IM3 than the model at -25 dBm, and the
    two sides differ by 2 dB. Scratch runs at -25 dBm and 5 ps found the
@@ -575,6 +579,44 @@ KLU and the pair's operating point
    small"), so it stays on Sparse. ``iq_wake`` and ``iq_powerdown`` use KLU,
    which matched Sparse on a 300 ns cut within 8 uV on the IF and 1 uA on
    the supply (141 s against 236 s at slow).
+
+Gain imbalance over mismatch
+   The pair's row allows 0.3 dB of I/Q gain imbalance in each of ten
+   fixed-seed samples of ``iq_core`` at tt. It was missed in three
+   recorded attempts, each judged on those ten samples:
+
+   ======================================================  ========  ============
+   Attempt                                                 Worst     Samples over
+   ======================================================  ========  ============
+   first LO buffer (commit 38e19a6)                        0.444 dB  2
+   first CML stage at 1.2 kohm (CI at 0435175)             0.433 dB  1
+   RF pairs in four unit devices a side (CI at d54f889)    0.415 dB  3
+   ======================================================  ========  ============
+
+   The units halved the RF pairs' share (see the drawn core's section),
+   but the kit draws a new number for every instance, so the ten samples
+   of each attempt are different draws, and the worst of ten moves by
+   about a tenth of a decibel from one set of draws to the next. The
+   *scratch* runs below repeat the ten samples of the CI run at d54f889
+   with the kit's mismatch on one group of devices and ``mm_ok = 0`` on
+   every other kit device.
+
+   ======================================  ================  =======  ==================
+   Mismatch only in                        Imbalance         rms      Phase error
+   ======================================  ================  =======  ==================
+   RF units                                0.010 to 0.185    0.08 dB  0.29 to 0.36 deg
+   every device but the RF units           0.001 to 0.488    0.19 dB  0.16 to 1.62 deg
+   CML limiters' npn13G2, both stages      0.011 to 0.322    0.12 dB  0.02 to 2.50 deg
+   MOS devices                             0.001 to 0.060    0.03 dB  0.20 to 0.42 deg
+   rppd, rsil and rhigh                    0.009 to 0.077    0.04 dB  0.17 to 0.47 deg
+   ======================================  ================  =======  ==================
+
+   The limiters now set most of the spread. Their first stage sees about
+   33 mV of LO at tt, so an offset of a few millivolts moves its zero
+   crossings and takes LO fundamental from that channel's quads. More LO
+   amplitude at the first stage, and a limiter whose delay depends less
+   on each device's area, are the next routes. The row stays on the
+   pending list with the worst figure of the last attempt.
 
 Two-channel sequencer in Icarus
    Icarus refused a loop-variable index into a packed two-dimensional

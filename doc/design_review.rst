@@ -4,7 +4,7 @@ Design review findings
 The plan of the macro went through a design review before any circuit was
 drawn, and a second set of cases came in later from a reading of the plan.
 This page tracks each finding against the circuit as it now stands. Figures
-are from the CI run of ``.ci/run`` at commit 0435175, in which every
+are from the CI run of ``.ci/run`` at commit d54f889, in which every
 whole-circuit bench simulates the extracted layout of the Gilbert core
 inside the schematics of the other blocks, unless a row says otherwise. A
 case marked *not built yet* is on the pending list, ``signoff/pending``.
@@ -30,9 +30,9 @@ Findings of the design review
        off, bleed on, tail off, core and bleed off) on a clock that runs
        for eight cycles after ``en`` falls. The bleed is released two
        cycles after the tail has settled.
-     - ``wake``, vce_max_v over the whole run: 1.175 V at tt, 1.302 V at
-       slow, 1.141 V at fast, with the shutdown phase at 1.163, 1.205 and
-       1.127 V. The reset testbench's own rows wake_order and
+     - ``wake``, vce_max_v over the whole run: 1.175 V at tt, 1.300 V at
+       slow, 1.141 V at fast, with the shutdown phase at 1.162, 1.205 and
+       1.126 V. The reset testbench's own rows wake_order and
        shutdown_order check both orders on the RTL (0 and 0). The
        self-checking sequencer bench checks both orders after each of its
        774 cases (logic_bench, 0).
@@ -43,8 +43,8 @@ Findings of the design review
      - ``if_clamp``, two Nx=10 npn13G2 diodes each way across the IF
        outputs, with R_L raised to 540 ohm (see the design notes).
      - ``wake``, 0 dBm burst inside the vce_max_v window. The burst phase
-       reads 1.165 V at tt, 1.302 V at slow and 1.125 V at fast; at slow it
-       holds the peak of the whole run, on the quad at 1038 ns.
+       reads 1.165 V at tt, 1.300 V at slow and 1.125 V at fast; at slow it
+       holds the peak of the whole run, on the quad at 1088 ns.
    * - 3
      - A clock-gating cell keeps toggling its own clock inverters, about
        0.7 uA at 50 MHz and the fast corner.
@@ -52,15 +52,16 @@ Findings of the design review
      - The clock passes a kit ``sg13g2_and2_1`` whose other input is
        ``en`` or the sequencer's ``active`` flag.
      - ``powerdown`` at fast, clock and LO running, the gate as kit
-       transistors: 0.241 uA.
+       transistors: 0.243 uA.
    * - 4
      - The gain budget left out the npn13G2's own emitter resistance, and an
        Nx=1 RF pair falls below the gain row at the slow corner.
      - blocks the gain row at Nx=1
-     - RF pair at Nx=4 with 30 ohm rppd emitter resistors.
-     - ``wake`` gain_db on the extracted core: 15.18 dB at tt, 15.32 dB
-       at slow, 15.06 dB at fast. ``core`` gain_db, the drawn core alone
-       with its drive: 15.31, 15.46 and 15.18 dB.
+     - RF pair at Nx=4 a side with 30 ohm rppd emitter resistors, now
+       drawn as four Nx=1 units a side, each on a 111 ohm resistor.
+     - ``wake`` gain_db on the extracted core: 15.17 dB at tt, 15.31 dB
+       at slow, 15.05 dB at fast. ``core`` gain_db, the drawn core alone
+       with its drive: 15.31, 15.46 and 15.17 dB.
    * - 5
      - The CPU budget had no margin, and a pulse LO adds four breakpoints
        per period.
@@ -80,9 +81,9 @@ Findings of the design review
        the design notes). The residual is at most one code plus the
        comparator's offset, and the DAC span was checked with the 10 kohm
        load in place.
-     - ``wake`` offset_mv: 0.79 mV at tt, 0.73 mV at slow, 0.87 mV at
+     - ``wake`` offset_mv: 0.79 mV at tt, 0.72 mV at slow, 0.87 mV at
        fast. ``calibrate`` offset_mv in ten mismatch samples at tt: at most
-       3.52 mV. ``dac`` span_mv: 45.10 mV at slow, the smallest.
+       2.56 mV. ``dac`` span_mv: 45.10 mV at slow, the smallest.
 
 Cases from the second reading
 -----------------------------
@@ -125,7 +126,7 @@ Cases from the second reading
        raises the quad's Vce instead of lowering it, because the quad
        emitters follow the bases. R_L was raised to 540 ohm and the clamp
        widened instead (see the design notes). ``wake`` vce_max_v covers it
-       at every corner: 1.175 V at tt, 1.302 V at slow (the quad, in the
+       at every corner: 1.175 V at tt, 1.300 V at slow (the quad, in the
        burst), 1.141 V at fast.
 
 Findings of the review of the drawn core, model and flow plan
@@ -149,11 +150,11 @@ Findings of the review of the drawn core, model and flow plan
      - The model takes the input network from an AC run of ``rf_input``
        and the quad-emitter capacitance from the simulated netlist, and
        refers IIP3 to the source's available power.
-     - ``model`` gain_error_db: 0.10 dB at tt, 0.12 dB at slow, 0.09 dB at
-       fast. The AC run found 0.38, 0.29 and 0.51 dB of input loss and an
-       input of 132 - j40 ohm at tt, and the netlist gives 9.8 fF on each
+     - ``model`` gain_error_db: 0.10 dB at tt, 0.11 dB at slow, 0.09 dB at
+       fast. The AC run found 0.40, 0.31 and 0.53 dB of input loss and an
+       input of 132 - j41 ohm at tt, and the netlist gives 18.2 fF on each
        quad emitter in differential mode. IIP3 against the source's
-       available power: 4.03, 3.12 and 5.02 dBm.
+       available power: 4.02, 3.11 and 5.01 dBm.
    * - 8
      - At the slow corner the quad's Vce peaks at 1.489 V in the supply
        ramp with ``en`` low, and extracted capacitance on the quad emitters
@@ -164,22 +165,22 @@ Findings of the review of the drawn core, model and flow plan
        leg. The ramp at ss, -40 C and 3.6 V had read 1.564 V on the RF pair
        with the old leg (see the design notes).
      - ``wake`` on the extracted core, largest Vce of the supply ramp:
-       0.963 V at tt, 1.113 V at slow, 0.835 V at fast. Over the whole run:
-       1.175, 1.302 and 1.141 V, so the least margin is 198 mV. Our own
+       0.937 V at tt, 1.051 V at slow, 0.821 V at fast. Over the whole run:
+       1.175, 1.300 and 1.141 V, so the least margin is 200 mV. Our own
        row vce_cold_high_supply (slow at 3.6 V, ``wake_steps``): 1.252 V.
-       The four crossings read 1.100 to 1.273 V (``make crossings``, see
+       The four crossings read 1.100 to 1.271 V (``make crossings``, see
        the crossings record).
    * - 9
      - A planted fault that shortens the RF pair's emitter resistors in
        the core's schematic moves nothing once the core is drawn.
      - the required model fault
-     - The fault draws the resistors 0.5 um long and 28 um wide (about
-       7 ohm) in a copy of the layout script. The extraction's match
+     - The fault draws each unit's resistor 0.5 um long and 7 um wide
+       (about 7 ohm a side) in a copy of the layout script. The extraction's match
        compares rppd W and L within 1 %, so the patch resizes the
        schematic too, or the layout would not build (see the design
        notes).
      - ``faults``: the patch must fail spec:iip3. In runs of the ``model``
-       bench on a patched copy, IIP3 read -3.73, -4.58 and -6.08 dBm.
+       bench on a patched copy, IIP3 read -3.73, -4.57 and -6.09 dBm.
    * - 10
      - A short ``en`` pulse can leave the synchroniser set with the clock
        gated, and a runt clock pulse can then start a wake that never shuts
@@ -200,16 +201,17 @@ Findings of the review of the drawn core, model and flow plan
        minutes.
      - degrades the CI aim
      - ``layout/merge_fingers.py`` merges the parallel fingers of Magic's
-       netlist (92 devices into 12) and keeps all of its capacitance;
+       netlist (104 devices into 24) and keeps all of its capacitance;
        signoff takes it through the ``extracted`` key. The ten mismatch
        samples run ``calibrate``, the ``wake`` deck cut after its offset
        window.
      - A ``wake`` run at tt took 602 s with the merged extraction and 583 s
-       with the schematic core (hand runs). A ``calibrate`` sample took 319
-       to 347 s in CI. The ``model`` bench compares the model with a 100 ns
-       run of the extracted core and its drive, and took 52 to 63 s a
-       corner in CI. The whole of CI took 2082 s and 172 CPU-minutes with
-       the quadrature pair in it (see finding 15 and the README).
+       with the schematic core (hand runs, before the RF pair was split into
+       units). A ``calibrate`` sample took 347 to 415 s in CI. The
+       ``model`` bench compares the model with a 100 ns run of the
+       extracted core and its drive, and took 55 to 67 s a corner in CI.
+       The whole of CI took 2368 s and 198 CPU-minutes with the quadrature
+       pair in it (see finding 15 and the README).
 
 Findings of the review of the quadrature pair plan
 --------------------------------------------------
@@ -241,7 +243,7 @@ decks (the extracted core, every other block as schematic).
        LO buffer's block bench.
      - ``lo_iq``: the harmonic at the split is -43.6, -44.4 and -42.6 dBc
        (tt, slow, fast) with -30.8 dBc at the pins. ``iq_core``
-       phase_error_deg: 0.31, 0.61 and 0.03 degree; at the four crossings
+       phase_error_deg: 0.30, 0.61 and 0.03 degree; at the four crossings
        0.03 to 0.62 degree. The planted fault that uncrosses the Q stage
        fails iq_phase_error.
    * - 13
@@ -252,12 +254,14 @@ decks (the extracted core, every other block as schematic).
      - blocks iq_gain_imbalance under mismatch
      - The 0.1 dB and 1 degree rows stay on nominal devices at every
        corner, and rows of 0.3 dB and 2 degrees judge ten fixed-seed
-       samples at typical on ``iq_core``. The RF devices are still one
-       instance each.
-     - ``iq_core`` with ``--samples 10`` at tt: imbalance 0.006 to
-       0.433 dB, so sample 3 misses the 0.3 dB row and stands on the
-       pending list; phase error 0.11 to 1.79 degrees. Nominal imbalance
-       0.0001, 0.016 and 0.023 dB.
+       samples at typical on ``iq_core``. Each side of the RF pair is now
+       four Nx=1 units, each on its own emitter resistor.
+     - ``iq_core`` with ``--samples 10`` at tt: imbalance 0.074 to
+       0.415 dB, so samples 1, 4 and 8 miss the 0.3 dB row, which stands
+       on the pending list after three recorded attempts; phase error 0.07
+       to 1.60 degrees. Nominal imbalance 0.0001, 0.016 and 0.023 dB. With
+       mismatch on the RF units alone the imbalance spread fell from 0.18
+       to 0.08 dB rms (*scratch* runs, see the design notes).
    * - 14
      - The current budget left out part of the comparator, the new bias
        outputs and the single mixer's excess over its own items. With
@@ -280,6 +284,7 @@ decks (the extracted core, every other block as schematic).
        the shorter ``wake_steps`` record, the long transient decks use
        KLU, ``iq_wake`` has the cut shape of ``wake``, and the pair's
        power-down current has its own record at fast.
-     - CI took 2082 s and 172 CPU-minutes with the pair. ``iq_wake`` took
-       893, 1104 and 991 s (tt, slow, fast), ``iq_core`` 29 to 39 s a run,
-       ``iq_powerdown`` 471 s and ``wake_steps`` 188 s.
+     - CI took 2368 s and 198 CPU-minutes with the pair, whose cores now
+       hold the unit RF devices. ``iq_wake`` took 1065, 1267 and 1157 s
+       (tt, slow, fast), ``iq_core`` 35 to 51 s a run, ``iq_powerdown``
+       579 s and ``wake_steps`` 219 s.

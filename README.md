@@ -56,10 +56,10 @@ the schematics of the other blocks, simulated in ngspice 45 with the kit
 models, junction areas and estimated wire loads between the blocks. The
 iip3 and model_gain rows come from the Verilog-A model, whose parameters the
 `model` bench takes from block runs at the same corner. "CI" is the run of
-`.ci/run` on a clean clone at commit 0435175 on 2026-12-25, with an empty
+`.ci/run` on a clean clone at commit d54f889 on 2026-12-25, with an empty
 HOME. It ended SIGNOFF PASS for `signoff/gilbert_core.toml` and SIGNOFF
 OPEN for `signoff/mixer.toml`, whose only failing row is the pair's gain
-imbalance in one mismatch sample, on the pending list. signoff's own tables
+imbalance in three mismatch samples, on the pending list. signoff's own tables
 say "met on the schematic" for the macro rows, because every block except
 the core has no layout. The active current at slow and fast, and the Vce of
 each phase, are figures of the same `wake` runs that the rows do not judge.
@@ -70,25 +70,25 @@ that corner.
 |---|---|---|---|---|---|
 | function_typical: wakes, calibrates and converts | at least 1 | 1 | - | - | extracted core |
 | function_corners | at least 1 | 1 | 1 | 1 | extracted core |
-| gain, RF 2.44 GHz to IF 20 MHz, whole circuit | at least 10 dB | 15.18 dB | 15.32 dB | 15.06 dB | extracted core |
-| core_gain, the core with its RF input, LO buffer and bias | at least 10 dB | 15.31 dB | 15.46 dB | 15.18 dB | extracted core |
-| offset after calibration | at most 8 mV | 0.79 mV | 0.73 mV | 0.87 mV | extracted core |
-| offset_mismatch, 10 samples of `calibrate` | at most 8 mV | worst 3.52 mV (least 0.11 mV) | - | - | extracted core |
+| gain, RF 2.44 GHz to IF 20 MHz, whole circuit | at least 10 dB | 15.17 dB | 15.31 dB | 15.05 dB | extracted core |
+| core_gain, the core with its RF input, LO buffer and bias | at least 10 dB | 15.31 dB | 15.46 dB | 15.17 dB | extracted core |
+| offset after calibration | at most 8 mV | 0.79 mV | 0.72 mV | 0.87 mV | extracted core |
+| offset_mismatch, 10 samples of `calibrate` | at most 8 mV | worst 2.56 mV (least 0.63 mV) | - | - | extracted core |
 | ready_time | at most 1000 ns | 749.5 ns | 749.6 ns | 749.4 ns | extracted core |
 | powerdown_current, after a wake and shutdown | at most 2 uA | - | - | 0.24 uA | extracted core |
 | active_current | at most 15 mA | 8.33 mA | 7.02 mA (not judged) | 9.93 mA (not judged) | extracted core |
-| vce, largest npn13G2 Vce over the whole wake run | at most 1.5 V | 1.175 V | 1.302 V | 1.141 V | extracted core |
+| vce, largest npn13G2 Vce over the whole wake run | at most 1.5 V | 1.175 V | 1.300 V | 1.141 V | extracted core |
 | dac_span | at least 20 mV | 48.33 mV | 45.10 mV | 51.64 mV | extracted core |
 | startup of the PTAT core | at least 1 | 1 | 1 | 1 | schematic |
 | stability, bias loop phase margin | at least 60 deg | 180 deg | 180 deg | 180 deg | schematic |
 | logic_reset, unknown outputs of the reset test | at most 0 | 0 | - | - | RTL (Icarus) |
-| iip3, available source power | at least 0 dBm | 4.03 dBm | 3.12 dBm | 5.02 dBm | model |
-| model_gain, model less transistors | at most 0.5 dB | 0.10 dB | 0.12 dB | 0.09 dB | model and extracted core |
+| iip3, available source power | at least 0 dBm | 4.02 dBm | 3.11 dBm | 5.01 dBm | model |
+| model_gain, model less transistors | at most 0.5 dB | 0.10 dB | 0.11 dB | 0.09 dB | model and extracted core |
 | logic_bench, failed checks of the sequencer bench | at most 0 | 0 | - | - | RTL (Icarus) |
 | logic_slack, routed sequencer, slow and fast | at least 0 ns | 0.1195 ns (hold, fast) | - | - | routed sequencer |
 | logic_violations, routing and antenna | at most 0 | 0 | - | - | routed sequencer |
-| drift_stretch (stretch), 10 samples | at most 10 mV | worst 0.47 mV (least 0.04 mV) | - | - | extracted core |
-| iip3_stretch (stretch) | at least 5 dBm | 4.03 dBm (missed) | 3.12 dBm (missed) | 5.02 dBm | model |
+| drift_stretch (stretch), 10 samples | at most 10 mV | worst 0.61 mV (least 0.03 mV) | - | - | extracted core |
+| iip3_stretch (stretch) | at least 5 dBm | 4.02 dBm (missed) | 3.11 dBm (missed) | 5.01 dBm | model |
 | vce_cold_high_supply (own row), slow at 3.6 V, `wake_steps` | at most 1.5 V | - | 1.252 V | - | extracted core |
 | latchup_ties, LU.b by our own script (own row) | at most 0 | 0 | - | - | drawn core |
 | wide_metal_spacing, by our own script (own row) | at most 0 | 0 | - | - | drawn core |
@@ -105,15 +105,15 @@ the power-down current from `iq_powerdown`.
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
 | iq_function: the pair wakes, calibrates both channels and converts | at least 1 | 1 | 1 | 1 | extracted cores |
-| iq_gain, the smaller channel | at least 10 dB | 15.13 dB | 15.26 dB | 15.01 dB | extracted cores |
+| iq_gain, the smaller channel | at least 10 dB | 15.10 dB | 15.23 dB | 14.98 dB | extracted cores |
 | iq_gain_imbalance, nominal devices | at most 0.1 dB | 0.0001 dB | 0.016 dB | 0.023 dB | extracted cores |
-| iq_phase_error, nominal devices | at most 1 deg | 0.31 deg | 0.61 deg | 0.03 deg | extracted cores |
-| iq_gain_imbalance_mismatch, 10 samples | at most 0.3 dB | worst 0.433 dB, sample 3 (missed, pending) | - | - | extracted cores |
-| iq_phase_error_mismatch, 10 samples | at most 2 deg | worst 1.79 deg | - | - | extracted cores |
+| iq_phase_error, nominal devices | at most 1 deg | 0.30 deg | 0.61 deg | 0.03 deg | extracted cores |
+| iq_gain_imbalance_mismatch, 10 samples | at most 0.3 dB | worst 0.415 dB, sample 8; samples 1 and 4 also over (missed, pending) | - | - | extracted cores |
+| iq_phase_error_mismatch, 10 samples | at most 2 deg | worst 1.60 deg | - | - | extracted cores |
 | iq_offset, the larger channel | at most 8 mV | 0.79 mV | 0.72 mV | 0.86 mV | extracted cores |
 | iq_ready_time | at most 1000 ns | 749.5 ns | 749.6 ns | 749.4 ns | extracted cores |
 | iq_active_current | at most 15 mA | 13.47 mA | 11.32 mA (not judged) | 16.08 mA (not judged) | extracted cores |
-| iq_powerdown_current | at most 2 uA | - | - | 0.42 uA | extracted cores |
+| iq_powerdown_current | at most 2 uA | - | - | 0.43 uA | extracted cores |
 | iq_vce, over the whole pair run | at most 1.5 V | 1.111 V | 1.294 V | 1.079 V | extracted cores |
 | iq_logic_bench, two channels | at most 0 | 0 | - | - | RTL (Icarus) |
 | iq_logic_reset, two channels (own addition) | at most 0 | 0 | - | - | RTL (Icarus) |
@@ -123,15 +123,15 @@ the power-down current from `iq_powerdown`.
 The pair draws 16.08 mA at fast (3.6 V, 85 C), over the 15 mA that its row
 judges at tt, because every bias current rises at that corner. The
 imbalance and phase error give 45 to 57 dB of image rejection at the
-corners and 32 to 56 dB in the mismatch samples (see the datasheet).
+corners and 32 to 45 dB in the mismatch samples (see the datasheet).
 
 The drawn core is 67.1 um by 87.6 um (5875 um2), has no DRC error in the
 kit's deck, matches its schematic in LVS and carries 222.3 fF of extracted
 wiring capacitance (CI). Each side of its RF pair is four Nx = 1 units on
 emitter resistors of their own, in one row with both sides' centroids on
 the core's axis, because the kit draws each npn13G2 instance's area on its
-own and only separate units average the draw. The planted faults were all caught in CI: the
-swapped quad collectors fail LVS, the start-up drain on the wrong net fails
+own and only separate units average the draw. The planted faults were all
+caught in CI: the swapped quad collectors fail LVS, the start-up drain on the wrong net fails
 startup, the short RF-pair emitter resistors fail iip3, the sequencer trim
 left out of the reset fails logic_reset, and the inverted search decision
 fails logic_bench. The datasheet, `doc/datasheet.rst`, gives the
@@ -144,12 +144,12 @@ search window or burst.
 
 | Phase | tt | slow | fast | slow at 3.6 V |
 |---|---|---|---|---|
-| supply ramp, `en` low | 0.963 V | 1.113 V | 0.835 V | 1.152 V |
+| supply ramp, `en` low | 0.937 V | 1.051 V | 0.821 V | 1.152 V |
 | wake steps | 1.175 V | 1.215 V | 1.141 V | 1.252 V |
 | search, offset window and -30 dBm tone | 1.162 V | 1.205 V | 1.124 V | - |
-| 0 dBm burst | 1.165 V | 1.302 V | 1.125 V | - |
+| 0 dBm burst | 1.165 V | 1.300 V | 1.125 V | - |
 | shutdown | 1.162 V | 1.205 V | 1.126 V | 1.215 V |
-| peak device | LO follower, 369 ns | quad, 1038 ns | LO follower, 368 ns | LO follower, 370 ns |
+| peak device | LO follower, 369 ns | quad, 1088 ns | LO follower, 368 ns | LO follower, 370 ns |
 
 The bias loop gain peaks at -9.3 dB (tt), -9.1 dB (slow) and -9.3 dB (fast)
 in CI, so it never reaches 0 dB and the margin row reads 180 degrees.
@@ -158,7 +158,8 @@ The crossings of the specification's ranges are recorded in
 
 Rows not met or not yet measurable are listed with their reasons in
 `signoff/pending`, which CI prints. It holds one row, the pair's gain
-imbalance in mismatch sample 3.
+imbalance over mismatch, missed in three of ten samples after three
+recorded attempts (see the design notes).
 
 ## Ports
 
@@ -240,28 +241,39 @@ outside CI, about 30 minutes on four cores).
 
 ### Run time
 
-The CI run at 0435175 took 2082 s of wall time on the 8-core machine and
-10340 s of user CPU time (172 CPU-minutes, against the budget of 200 that
-lets CI land within 120 minutes on two cores). That is 282 s over the
-30-minute aim. The pole of the wall time is the pair's `iq_wake` run at
-slow, which took 1104 s and started once the single mixer's runs had
-freed the cores.
+The CI run at d54f889 took 2368 s of wall time on the 8-core machine and
+11882 s of user CPU time (198 CPU-minutes, against the budget of 200 that
+lets CI land within 120 minutes on two cores). That is 568 s over the
+30-minute aim, and the CPU budget has 2 minutes to spare. The pole of the
+wall time is the pair's `iq_wake` run at slow, which took 1267 s and
+started once the single mixer's runs had freed the cores.
 
 Single-thread run times in that run, read from the run folders' file
 times while the other runs shared the machine:
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
-| `calibrate` | 10 mismatch samples at tt | 319 to 347 |
-| `wake` | tt, slow, fast | 515, 643, 539 |
-| `wake_steps` | slow at 3.6 V | 188 |
-| `powerdown` | fast | 217 |
-| `iq_wake` | tt, slow, fast | 893, 1104, 991 |
-| `iq_powerdown` | fast | 471 |
-| `iq_core` | tt, slow, fast and 10 samples at tt | 29 to 39 |
-| `model` | tt, slow, fast | 52 to 63 |
-| `drift` | 10 mismatch samples at tt | 44 to 48 |
-| `flow` | both widths, two threads each | 120 |
+| `calibrate` | 10 mismatch samples at tt | 347 to 415 |
+| `wake` | tt, slow, fast | 600, 713, 624 |
+| `wake_steps` | slow at 3.6 V | 219 |
+| `powerdown` | fast | 224 |
+| `iq_wake` | tt, slow, fast | 1065, 1267, 1157 |
+| `iq_powerdown` | fast | 579 |
+| `iq_core` | tt, slow, fast and 10 samples at tt | 35 to 51 |
+| `model` | tt, slow, fast | 55 to 67 |
+| `drift` | 10 mismatch samples at tt | 49 to 57 |
+| `flow` | both widths, two threads each | 125 |
+
+The CI run at 0435175, on the core with one RF device a side, took 2082 s
+and 172 CPU-minutes. The six unit devices and resistors a side added in
+each core cost part of the difference. In *scratch* runs side by side on
+the same machine, a `wake` run at tt took 714 s of CPU against 668 s
+(7 % more) and an `iq_core` run at tt 43 s against 36.5 s (18 % more, of
+which a single emitter resistor a side would give back 6 %). The old
+`wake` deck at tt took 667 s in that scratch run against 515 s in the CI
+run at 0435175, both with other runs sharing the machine, so the
+machine's speed moved too, and the two CI runs do not isolate the
+design's share.
 
 The pair added about 100 CPU-minutes, and the single mixer gave back most
 of it (see the design notes). `convert` is folded into `wake`, which saves
