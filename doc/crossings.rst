@@ -50,8 +50,8 @@ Results
 All four crossings meet every row that applies to them. The figures below
 are from one run of the whole target, started at 22:23 UTC on 2026-12-25 on
 the cells, benches and layout of commit d81c732, whose core has its RF pair
-in four unit devices a side. It
-took 15 minutes of wall time and 77 CPU-minutes with six jobs. In these
+in four unit devices a side. It took 15 minutes of wall time and
+77 CPU-minutes with six jobs. In these
 runs the Gilbert core is its merged extraction
 (``build/extracted/gilbert_core_merged.spice``) and every other block is
 its schematic. ``bias`` does not contain the core.

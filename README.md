@@ -131,10 +131,10 @@ wiring capacitance (CI). Each side of its RF pair is four Nx = 1 units on
 emitter resistors of their own, in one row with both sides' centroids on
 the core's axis, because the kit draws each npn13G2 instance's area on its
 own and only separate units average the draw. The planted faults were all
-caught in CI: the swapped quad collectors fail LVS, the start-up drain on the wrong net fails
-startup, the short RF-pair emitter resistors fail iip3, the sequencer trim
-left out of the reset fails logic_reset, and the inverted search decision
-fails logic_bench. The datasheet, `doc/datasheet.rst`, gives the
+caught in CI: the swapped quad collectors fail LVS, the start-up drain on
+the wrong net fails startup, the short RF-pair emitter resistors fail
+iip3, the sequencer trim left out of the reset fails logic_reset, and the
+inverted search decision fails logic_bench. The datasheet, `doc/datasheet.rst`, gives the
 characteristics, the sequence and the typical curves.
 
 The largest Vce of each phase of the `wake` run (CI) shows where the margin
