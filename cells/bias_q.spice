@@ -4,6 +4,12 @@
 * The mirrors take ptat_bias's own gate and cascode nodes, which it pulls to vdda in power-down,
 * so every output here is off with the core. The clamps then hold each pin at vss as in ptat_bias.
 
+* decoupling of the mirror wires' far end
+* The gates cross the macro beside LO and IF lines, so this end is held to vdda, the mirrors' source,
+* with the bottom plates on vdda. More capacitance slows the bias core's wake: 1 pF took 119 ns at slow.
+xc_gate pgate vdda cap_cmim w=18.2u l=18.2u ; 0.5 pF, Q tail within 1 % 87 ns after a wake at slow
+xc_casc pcasc vdda cap_cmim w=18.2u l=18.2u ; as xc_gate
+
 * switched tail
 xm_tail mid_tail pgate vdda vdda sg13_hv_pmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u ; 20 fingers, 100 uA as ptat_bias's tail
 xm_tail_casc out_tail gate_tail mid_tail vdda sg13_hv_pmos w=40u l=0.5u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u ; 20 fingers

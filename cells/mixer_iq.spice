@@ -98,4 +98,14 @@ cw_en_bias en_bias vss 40f
 cw_en_tail en_tail vss 40f
 cw_en_lo en_lo vss 30f
 cw_en_bleed en_bleed vss 40f
+
+* mirror wires from ptat_bias to bias_q
+* They cross the macro, about 400 um of Metal2 at 0.08 fF/um each, and run about 50 um beside
+* one LO line and one IF line of the Q channel at 1 um spacing, 2 fF each.
+cw_mirror_gate mirror_gate vss 30f
+cw_mirror_cascode mirror_cascode vss 30f
+cw_mirror_gate_lo mirror_gate lob_q_p 2f
+cw_mirror_gate_if mirror_gate ifq_p 2f
+cw_mirror_cascode_lo mirror_cascode lob_q_n 2f
+cw_mirror_cascode_if mirror_cascode ifq_n 2f
 .ends mixer_iq
