@@ -1,0 +1,28 @@
+iq_phases: the iq_core circuit three times, with the LO third harmonic at 0, 120 and 240 degrees
+.include benches/iq_core_fixture.inc
+
+* Each run is the iq_core run at one harmonic phase: alterparam and reset rebuild the circuit,
+* and the transient starts again from its own operating point.
+.control
+set num_threads=1
+save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(rf_p) v(rf_n) v(lo_s_p) v(lo_s_n)
+
+* harmonic at 0 degrees
+alterparam lo_h3_phase=0
+reset
+tran 2p 70n 0 5p
+wrdata iq_phases_0.dat v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n) v(rf_p)-v(rf_n) v(lo_s_p)-v(lo_s_n)
+
+* harmonic at 120 degrees
+alterparam lo_h3_phase=120
+reset
+tran 2p 70n 0 5p
+wrdata iq_phases_120.dat v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n) v(rf_p)-v(rf_n) v(lo_s_p)-v(lo_s_n)
+
+* harmonic at 240 degrees
+alterparam lo_h3_phase=240
+reset
+tran 2p 70n 0 5p
+wrdata iq_phases_240.dat v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n) v(rf_p)-v(rf_n) v(lo_s_p)-v(lo_s_n)
+.endc
+.end
