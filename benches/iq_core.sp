@@ -4,7 +4,7 @@ iq_core: both Gilbert cores on the quadrature LO buffer, RF input and bias, -30 
 .control
 set num_threads=1
 save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(rf_p) v(rf_n)
-tran 2p 70n 0 5p
+tran 2p 70n 0 10p
 wrdata iq_core.dat v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n) v(rf_p)-v(rf_n)
 .endc
 .end

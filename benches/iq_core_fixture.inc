@@ -50,10 +50,16 @@ cw_tail_q bias_tail_q 0 20f
 * mirror wires from ptat_bias to bias_q, as in mixer_iq
 cw_mirror_gate mirror_gate 0 30f
 cw_mirror_cascode mirror_cascode 0 30f
-cw_mirror_gate_lo mirror_gate lob_q_p 2f
 cw_mirror_gate_if mirror_gate ifq_p 2f
-cw_mirror_cascode_lo mirror_cascode lob_q_n 2f
 cw_mirror_cascode_if mirror_cascode ifq_n 2f
+cw_mirror_gate_lob_i_p mirror_gate lob_i_p 0.5f
+cw_mirror_gate_lob_i_n mirror_gate lob_i_n 0.5f
+cw_mirror_gate_lob_q_p mirror_gate lob_q_p 0.5f
+cw_mirror_gate_lob_q_n mirror_gate lob_q_n 0.5f
+cw_mirror_cascode_lob_i_p mirror_cascode lob_i_p 0.5f
+cw_mirror_cascode_lob_i_n mirror_cascode lob_i_n 0.5f
+cw_mirror_cascode_lob_q_p mirror_cascode lob_q_p 0.5f
+cw_mirror_cascode_lob_q_n mirror_cascode lob_q_n 0.5f
 
 * RF, -30 dBm available from 100 ohm differential
 vrf_p rf_s_p 0 sin(0 14.14m 2.44g)
@@ -77,6 +83,7 @@ cw_ifq_pn ifq_p ifq_n 5f
 
 * reltol at 1e-4 as in the core bench, whose bias core stalled at the fast corner with the default
 * Sparse, not KLU: KLU read the same figures at tt and slow but lost the operating point at fast.
-* Decks on this fixture step at 5 ps: at 20 ps the phase error read 0.26 to 0.95 degree high,
-* and 2.5 ps agreed with 5 ps within 0.02 degree.
-.options method=gear reltol=1e-4
+* Decks on this fixture take the trapezoidal rule at a 10 ps step limit. Against gear at 2.5 ps it read
+* the phase error within 0.04 degree and the imbalance within 0.001 dB at every corner and in two samples,
+* as gear at 5 ps did within 0.03 degree in twice the time. Gear at 20 ps read the phase up to 0.95 degree off.
+.options method=trap reltol=1e-4

@@ -10,19 +10,19 @@ save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(rf_p) v(rf_n) v(lo_s_p) v(lo_s_n)
 * harmonic at 0 degrees
 alterparam lo_h3_phase=0
 reset
-tran 2p 70n 0 5p
+tran 2p 70n 0 10p
 wrdata iq_phases_0.dat v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n) v(rf_p)-v(rf_n) v(lo_s_p)-v(lo_s_n)
 
 * harmonic at 120 degrees
 alterparam lo_h3_phase=120
 reset
-tran 2p 70n 0 5p
+tran 2p 70n 0 10p
 wrdata iq_phases_120.dat v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n) v(rf_p)-v(rf_n) v(lo_s_p)-v(lo_s_n)
 
 * harmonic at 240 degrees
 alterparam lo_h3_phase=240
 reset
-tran 2p 70n 0 5p
+tran 2p 70n 0 10p
 wrdata iq_phases_240.dat v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n) v(rf_p)-v(rf_n) v(lo_s_p)-v(lo_s_n)
 .endc
 .end

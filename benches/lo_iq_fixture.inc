@@ -49,6 +49,20 @@ cw_lobi_n lobi_n 0 20f
 cw_lobq_p lobq_p 0 20f
 cw_lobq_n lobq_n 0 20f
 
+* mirror wires from ptat_bias to bias_q, as in mixer_iq
+cw_mirror_gate mirror_gate 0 30f
+cw_mirror_cascode mirror_cascode 0 30f
+cw_mirror_gate_if mirror_gate ifq_p 2f
+cw_mirror_cascode_if mirror_cascode ifq_n 2f
+cw_mirror_gate_lobi_p mirror_gate lobi_p 0.5f
+cw_mirror_gate_lobi_n mirror_gate lobi_n 0.5f
+cw_mirror_gate_lobq_p mirror_gate lobq_p 0.5f
+cw_mirror_gate_lobq_n mirror_gate lobq_n 0.5f
+cw_mirror_cascode_lobi_p mirror_cascode lobi_p 0.5f
+cw_mirror_cascode_lobi_n mirror_cascode lobi_n 0.5f
+cw_mirror_cascode_lobq_p mirror_cascode lobq_p 0.5f
+cw_mirror_cascode_lobq_n mirror_cascode lobq_n 0.5f
+
 * IF loads
 cl_i_p ifi_p 0 1p
 cl_i_n ifi_n 0 1p

@@ -100,12 +100,19 @@ cw_en_lo en_lo vss 30f
 cw_en_bleed en_bleed vss 40f
 
 * mirror wires from ptat_bias to bias_q
-* They cross the macro, about 400 um of Metal2 at 0.08 fF/um each, and run about 50 um beside
-* one LO line and one IF line of the Q channel at 1 um spacing, 2 fF each.
+* About 400 um of Metal2 at 0.08 fF/um each, with 2 fF to a Q IF line run beside for 50 um.
+* They must cross the LO lines at right angles, all four alike (0.5 fF a crossing): 2 fF beside one
+* Q LO line alone loads it unequally and moved the I/Q phase by 0.17 degree at fast.
 cw_mirror_gate mirror_gate vss 30f
 cw_mirror_cascode mirror_cascode vss 30f
-cw_mirror_gate_lo mirror_gate lob_q_p 2f
 cw_mirror_gate_if mirror_gate ifq_p 2f
-cw_mirror_cascode_lo mirror_cascode lob_q_n 2f
 cw_mirror_cascode_if mirror_cascode ifq_n 2f
+cw_mirror_gate_lob_i_p mirror_gate lob_i_p 0.5f
+cw_mirror_gate_lob_i_n mirror_gate lob_i_n 0.5f
+cw_mirror_gate_lob_q_p mirror_gate lob_q_p 0.5f
+cw_mirror_gate_lob_q_n mirror_gate lob_q_n 0.5f
+cw_mirror_cascode_lob_i_p mirror_cascode lob_i_p 0.5f
+cw_mirror_cascode_lob_i_n mirror_cascode lob_i_n 0.5f
+cw_mirror_cascode_lob_q_p mirror_cascode lob_q_p 0.5f
+cw_mirror_cascode_lob_q_n mirror_cascode lob_q_n 0.5f
 .ends mixer_iq

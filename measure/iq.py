@@ -32,8 +32,9 @@ QUADRATURE_DEG = 90.0
 HARMONIC_PHASES_DEG = (0, 120, 240)
 
 # How closely the records' LO must agree, so that they differ in the harmonic's phase alone.
-# The tolerances cover interpolating a 7.26 GHz tone from the 5 ps steps of different runs.
-LO_FUNDAMENTAL_TOLERANCE = 1e-3
+# The tolerances cover reading the tones from the 10 ps steps of different runs, which puts the
+# fundamental about 0.2 % low.
+LO_FUNDAMENTAL_TOLERANCE = 5e-3
 LO_HARMONIC_TOLERANCE = 1e-2
 LO_PHASE_TOLERANCE_DEG = 0.5
 
