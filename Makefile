@@ -82,6 +82,17 @@ two_tone: rtl layout
 	signoff sim sweeps/two_tone.toml two_tone_5ps two_tone_2p5ps --corner tt --samples 0 \
 		--at tone_dbm=-25,-20 -j 4 --out build/sweeps/two_tone
 
+# iq_core's mismatch samples rerun with the kit's mismatch on one device group at a time, outside CI
+DECOMPOSITION_CORNER ?= tt
+DECOMPOSITION_SAMPLES ?= 10
+DECOMPOSITION_GROUPS ?= all
+DECOMPOSITION_JOBS ?= 3
+
+.PHONY: decomposition
+decomposition: layout
+	$(PYTHON) -m sweeps.decompose --corner $(DECOMPOSITION_CORNER) --samples $(DECOMPOSITION_SAMPLES) \
+		--groups $(DECOMPOSITION_GROUPS) --jobs $(DECOMPOSITION_JOBS)
+
 # drawn core, its extraction and the merged netlist that signoff simulates
 PYTHON_EXE ?= python3
 

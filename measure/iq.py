@@ -42,7 +42,8 @@ def quadrature(record, start, window):
             raise MeasurementError(f"no IF tone in the {name.upper()} channel")
         phases[name] = tone(time, record[f"vif{name}"], IF_HZ, start, stop)[1]
 
-    # wrapped into -180..180, so a swap or an inverted channel reads near 180
+    # wrapped into -180..180, so a swap or an inverted channel reads near 180;
+    # positive when Q leads I by more than 90
     deviation = math.degrees(phases["q"] - phases["i"]) - QUADRATURE_DEG
     deviation = (deviation + 180.0) % 360.0 - 180.0
     return {
@@ -51,6 +52,7 @@ def quadrature(record, start, window):
         "gain_q_db": gains["q"],
         "imbalance_db": abs(gains["i"] - gains["q"]),
         "phase_error_deg": abs(deviation),
+        "phase_error_signed_deg": deviation,
     }
 
 

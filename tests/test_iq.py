@@ -54,6 +54,11 @@ def test_phase_error_either_side_of_quadrature(error_deg):
     assert core_figures(error_deg=error_deg)["phase_error_deg"] == pytest.approx(3.0, abs=0.02)
 
 
+@pytest.mark.parametrize("error_deg", [3.0, -3.0])
+def test_signed_phase_error_keeps_the_side(error_deg):
+    assert core_figures(error_deg=error_deg)["phase_error_signed_deg"] == pytest.approx(error_deg, abs=0.02)
+
+
 def test_exact_quadrature_reads_zero():
     assert core_figures()["phase_error_deg"] == pytest.approx(0.0, abs=0.02)
 
