@@ -171,9 +171,9 @@ def ungrouped(texts, cells):
 
 # run folders
 
-def sample_folders(samples_dir, corner, count):
+def sample_folders(samples_folder, corner, count):
     """The nominal run and each mismatch sample's run, checked for their seeds."""
-    spec = samples_dir / "spec" / BENCH
+    spec = samples_folder / "spec" / BENCH
     nominal = spec / corner
     samples = [spec / f"{corner}_sample_{index}" for index in range(1, count + 1)]
     for folder in [nominal] + samples:
@@ -210,8 +210,8 @@ def prepare(source, target, group):
     return drawing
 
 
-def simulate(folder, spice_dir):
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(spice_dir), "PDK": "ihp-sg13g2"}
+def simulate(folder, spice_folder):
+    environment = {**os.environ, "SPICE_USERINIT_DIR": str(spice_folder), "PDK": "ihp-sg13g2"}
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                                 stdout=log, stderr=subprocess.STDOUT)
@@ -250,9 +250,9 @@ def measure(folder):
     return figures["gain_i_db"] - figures["gain_q_db"], figures["phase_error_signed_deg"]
 
 
-def rerun(source, target, group, spice_dir):
+def rerun(source, target, group, spice_folder):
     prepare(source, target, group)
-    simulate(target, spice_dir)
+    simulate(target, spice_folder)
     return measure(target)
 
 
@@ -331,27 +331,28 @@ def run_all(jobs, tasks):
 
 def decompose(corner, count, groups, jobs, out):
     started = time.monotonic()
+    revision = commit()
     base = out / corner
     if base.exists():
         shutil.rmtree(base)
-    samples_dir = base / "samples"
+    samples_folder = base / "samples"
 
     # samples with every device drawing
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", str(count),
-               "-j", str(jobs), "--out", str(samples_dir)]
+               "-j", str(jobs), "--out", str(samples_folder)]
     print(" ".join(command), flush=True)
     # signoff sim also exits 1 for a missed row, as the pair's mismatch rows are today,
     # so each run is judged below by its own record and measurement.
     status = subprocess.run(command, cwd=ROOT).returncode
     if status not in (0, 1):
         raise DecompositionError(f"signoff sim failed (exit {status})")
-    nominal, samples = sample_folders(samples_dir, corner, count)
-    spice_dir = samples_dir / "spice"
+    nominal, samples = sample_folders(samples_folder, corner, count)
+    spice_folder = samples_folder / "spice"
 
     # the same samples, one group drawing
     tasks = [(("nominal", 0), measure, (nominal,))]
     tasks += [((FULL, index), measure, (folder,)) for index, folder in enumerate(samples)]
-    tasks += [((name, index), rerun, (folder, base / name / folder.name, GROUPS[name], spice_dir))
+    tasks += [((name, index), rerun, (folder, base / name / folder.name, GROUPS[name], spice_folder))
               for name in groups for index, folder in enumerate(samples)]
     results = run_all(jobs, tasks)
 
@@ -366,7 +367,7 @@ def decompose(corner, count, groups, jobs, out):
     heading = [
         f"# {BENCH} mismatch decomposition at {corner}",
         "",
-        f"Commit {commit()}; {count} samples, seeds 1 to {count}. Nominal run: imbalance "
+        f"Commit {revision}; {count} samples, seeds 1 to {count}. Nominal run: imbalance "
         f"{nominal_imbalance:+.3f} dB, phase error {nominal_phase:+.2f} deg (Q leading I past 90 is positive). "
         "Imbalance is I less Q; phase deviation is each sample's phase error less the nominal one.",
         "",

@@ -235,9 +235,15 @@ netlist into `build/`), `make model` (the model's OSDI file), `make flow`
 (the sequencer through the OpenROAD flow into `build/flow`), `make images`
 (the picture of the drawn core), `make plots` (the datasheet's curves from
 the last sign-off run), `make crossings` (the block benches and the pair's
-`iq_core` at the crossings of the specification's ranges, outside CI) and
+`iq_core` at the crossings of the specification's ranges, outside CI),
 `make two_tone` (transistor two-tone runs of the macro's fixture at tt,
-outside CI, about 30 minutes on four cores).
+outside CI, about 30 minutes on four cores) and `make decomposition` (the
+pair's `iq_core` mismatch samples rerun with the kit's mismatch on one device
+group at a time, outside CI, into `build/decomposition/<corner>/table.md`;
+ten samples at tt take about 25 minutes on three cores). Its variables
+`DECOMPOSITION_CORNER`, `DECOMPOSITION_SAMPLES`, `DECOMPOSITION_GROUPS` (`all`,
+or some of `first_stage,second_stage,followers,quads,rf_pairs,passives,mos`)
+and `DECOMPOSITION_JOBS` default to tt, 10, all and 3.
 
 ### Run time
 
@@ -305,7 +311,7 @@ the design notes). Every other figure of the two runs is the same.
 | `measure/` | post-processing of the benches and the command benches (model, flow, sequencer, drift), in Python |
 | `layout/` | the script that draws the Gilbert core, the finger merge of its extraction, our own rule checks and the picture script |
 | `crossings/` | the corners and configurations of `make crossings` |
-| `sweeps/` | the configuration of `make two_tone` |
+| `sweeps/` | the configuration of `make two_tone` and the script of `make decomposition` |
 | `signoff/` | the sign-off configurations, the specification's limits and the pending list |
 | `tests/` | unit tests of `measure/`, their inputs in `tests/cases/`, and planted faults |
 | `doc/` | the datasheet with its curves and their script, design notes, the design review table and the crossings record |
