@@ -57,7 +57,8 @@ def quadrature(record, start, window):
             raise MeasurementError(f"no IF tone in the {name.upper()} channel")
         phases[name] = tone(time, record[f"vif{name}"], IF_HZ, start, stop)[1]
 
-    # wrapped into -180..180, so a swap or an inverted channel reads near 180
+    # wrapped into -180..180, so a swap or an inverted channel reads near 180;
+    # positive when Q leads I by more than 90
     deviation = wrap_degrees(math.degrees(phases["q"] - phases["i"]) - QUADRATURE_DEG)
     return {
         "gain_db": min(gains.values()),
