@@ -8,7 +8,7 @@ import numpy as np
 from .common import LO_HZ, main_guard, report, run_folder
 from .waveform import MeasurementError, mean, read_wrdata, tone
 
-COLUMNS = ["source", "pins", "split", "lo_i", "lo_q", "supply"]
+COLUMNS = ["source", "pins", "split", "lo_i", "lo_q", "supply", "stage_i", "stage_q"]
 VCE_DEVICES = ["xqa_i_p", "xqa_i_n", "xqc_i_p", "xqc_i_n", "xqa_q_p", "xqa_q_n", "xqc_q_p", "xqc_q_n",
                "xq_ef_i_p", "xq_ef_i_n", "xq_ef_q_p", "xq_ef_q_n"]
 
@@ -87,6 +87,43 @@ def switching_phase_error_deg(record, thermal_voltage):
     return wrap_degrees(math.degrees(steered["lo_q"] - steered["lo_i"]) - BUILT_PHASE_DEG)
 
 
+def first_stage_input_v(record):
+    """The smaller LO fundamental, differential peak, at the two first CML stages' inputs."""
+    amplitudes = [abs(phasor(record, name)) for name in ("stage_i", "stage_q")]
+    if min(amplitudes) <= 0:
+        raise MeasurementError("no LO at a first CML stage")
+    return min(amplitudes)
+
+
+def duty_cycle_pct(time, value, start, stop):
+    """Share of whole periods, from the first rising zero crossing in the window, that value spends above zero."""
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], value[inside]
+    above = v > 0
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    falling = np.nonzero(above[:-1] & ~above[1:])[0]
+    if rising.size < 2 or falling.size < 1:
+        raise MeasurementError("the LO at the quads does not cross zero twice")
+
+    def crossing(index):
+        return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+    rises = crossing(rising)
+    falls = crossing(falling)
+    first, last = rises[0], rises[-1]
+    falls = falls[(falls > first) & (falls < last)]
+    if falls.size != rising.size - 1:
+        raise MeasurementError("the LO at the quads crosses zero more than twice a period")
+    return 100.0 * float(np.sum(falls - rises[:-1])) / (last - first)
+
+
+def worst_duty_cycle_pct(record):
+    """Duty cycle of lobi or lobq, whichever lies further from 50 %."""
+    start, stop = window()
+    duties = [duty_cycle_pct(record["time"], record[name], start, stop) for name in ("lo_i", "lo_q")]
+    return max(duties, key=lambda duty: abs(duty - 50.0))
+
+
 def supply_current_ma(record):
     start, stop = window()
     return 1e3 * mean(record["time"], record["supply"], start, stop)
@@ -118,6 +155,8 @@ def main():
     volts_per_vt = thermal_voltage()
     figures["switching_phase_error_deg"] = switching_phase_error_deg(record, volts_per_vt)
     figures["quad_drive_vt"] = min(figures["lo_i_amplitude_v"], figures["lo_q_amplitude_v"]) / volts_per_vt
+    figures["first_stage_input_v"] = first_stage_input_v(record)
+    figures["duty_cycle_pct"] = worst_duty_cycle_pct(record)
     figures["idda_ma"] = supply_current_ma(record)
     vce = read_wrdata(folder / "lo_iq_vce.dat", VCE_DEVICES)
     figures["vce_max_v"], device = largest_vce(vce)

@@ -10,18 +10,21 @@ LO = 2.42e9
 
 
 def write_records(folder, lo_i=0.3, lo_q=0.3, q_phase_deg=-90.0, split_h3=0.01, reflection=0.1,
-                  supply=4.5e-3, vce_peaks=None, stop=21e-9):
+                  supply=4.5e-3, vce_peaks=None, stop=21e-9, stage_i=0.09, stage_q=0.09,
+                  offset_i=0.0, offset_q=0.0, lo_h3=0.05):
     time = np.arange(0, stop + 1e-13, 2e-12)
     angle = 2 * np.pi * LO * time
     source = 0.894 * np.sin(angle)
     # pin voltage for a real reflection coefficient: V_pin = V_source (1 + gamma) / 2
     pins = 0.5 * (1 + reflection) * source + 0.005 * np.sin(3 * angle)
     split = 0.2 * np.sin(angle) + 0.2 * split_h3 * np.sin(3 * angle + 0.7)
-    lobi = lo_i * np.sin(angle) + 0.05 * np.sin(3 * angle)
-    lobq = lo_q * np.sin(angle + math.radians(q_phase_deg)) + 0.05 * np.sin(3 * angle + 1.0)
+    lobi = lo_i * np.sin(angle) + lo_h3 * np.sin(3 * angle) + offset_i
+    lobq = lo_q * np.sin(angle + math.radians(q_phase_deg)) + lo_h3 * np.sin(3 * angle + 1.0) + offset_q
     current = supply + 1e-4 * np.sin(angle)
-    np.savetxt(folder / "lo_iq.dat",
-               np.column_stack([x for column in (source, pins, split, lobi, lobq, current) for x in (time, column)]))
+    first_i = stage_i * np.sin(angle + 0.3)
+    first_q = stage_q * np.sin(angle + 0.3 + math.radians(q_phase_deg))
+    columns = (source, pins, split, lobi, lobq, current, first_i, first_q)
+    np.savetxt(folder / "lo_iq.dat", np.column_stack([x for column in columns for x in (time, column)]))
     peaks = vce_peaks or {}
     vce = [peaks.get(name, 1.0) - 0.1 * (1 + np.sin(angle)) for name in lo_iq.VCE_DEVICES]
     np.savetxt(folder / "lo_iq_vce.dat", np.column_stack([x for column in vce for x in (time, column)]))
@@ -94,6 +97,44 @@ def test_quad_drive_takes_the_weaker_channel_and_the_temperature(tmp_path, monke
     write_records(tmp_path, lo_i=0.2, lo_q=0.3)
     hot = run(tmp_path, monkeypatch, capsys, temperature="85")["quad_drive_vt"]
     assert hot == pytest.approx(0.2 / (8.617333e-5 * 358.15), rel=1e-3)
+
+
+def test_first_stage_input_takes_the_weaker_channel(tmp_path, monkeypatch, capsys):
+    write_records(tmp_path, stage_i=0.09, stage_q=0.07)
+    assert run(tmp_path, monkeypatch, capsys)["first_stage_input_v"] == pytest.approx(0.07, rel=1e-3)
+    write_records(tmp_path, stage_i=0.06, stage_q=0.08)
+    assert run(tmp_path, monkeypatch, capsys)["first_stage_input_v"] == pytest.approx(0.06, rel=1e-3)
+
+
+def test_silent_first_stage_fails(tmp_path, monkeypatch, capsys):
+    write_records(tmp_path, stage_q=0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(MeasurementError):
+        lo_iq.main()
+
+
+def test_duty_cycle_of_a_symmetric_lo_is_half(tmp_path, monkeypatch, capsys):
+    write_records(tmp_path)
+    assert run(tmp_path, monkeypatch, capsys)["duty_cycle_pct"] == pytest.approx(50.0, abs=0.02)
+
+
+def test_duty_cycle_takes_the_channel_further_from_half(tmp_path, monkeypatch, capsys):
+    # A sine of 0.3 V on a 30 mV offset spends asin(0.1) / pi longer than half a period above zero.
+    high = 50.0 + 100.0 * math.asin(0.1) / math.pi
+    write_records(tmp_path, offset_q=0.03, offset_i=-0.01, lo_h3=0.0)
+    duty = run(tmp_path, monkeypatch, capsys)["duty_cycle_pct"]
+    assert duty == pytest.approx(high, abs=0.15)
+    write_records(tmp_path, offset_i=-0.03, offset_q=0.01, lo_h3=0.0)
+    assert run(tmp_path, monkeypatch, capsys)["duty_cycle_pct"] == pytest.approx(100.0 - high, abs=0.15)
+
+
+def test_duty_cycle_of_an_lo_that_never_crosses_fails():
+    time = np.arange(0, 21e-9, 2e-12)
+    record = {"time": time, "lo_i": 0.3 + 0.1 * np.sin(2 * np.pi * LO * time),
+              "lo_q": 0.3 * np.sin(2 * np.pi * LO * time)}
+    with pytest.raises(MeasurementError):
+        lo_iq.worst_duty_cycle_pct(record)
 
 
 def test_largest_vce_in_either_order(tmp_path, monkeypatch, capsys):
