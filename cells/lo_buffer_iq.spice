@@ -6,9 +6,9 @@ xc_p lo_p lo_in_p cap_cmim w=50u l=50u ; 3.7 pF, as in lo_buffer, so the bias le
 xc_n lo_n lo_in_n cap_cmim w=50u l=50u
 
 * termination to the LO bias node
-* The filter and split behind it load each side with about 130 ohm, so the termination is raised to 80 ohm.
-xrt_p lo_in_p lo_bias vss rppd w=4u l=0.96u ; 80 ohm with heads
-xrt_n lo_in_n lo_bias vss rppd w=4u l=0.96u
+* The filter and split behind it load each side with about 130 - j80 ohm, so the termination is raised to 94 ohm.
+xrt_p lo_in_p lo_bias vss rppd w=4u l=1.185u ; 94 ohm with heads, return loss 10.6 dB at fast
+xrt_n lo_in_n lo_bias vss rppd w=4u l=1.185u
 
 * LO bias: 0.3 V below vdda
 xr_leg vdda lo_bias vss rppd w=4u l=9.2u ; 600 ohm at 0.5 mA, charges the coupling caps within a fast ramp
@@ -18,35 +18,36 @@ xm_leg lo_bias leg_bias vss vss sg13_hv_nmos w=100u l=2u ng=50 as=20.4p ad=20p p
 
 * two-pole low-pass ahead of the split
 * A single RC pole cannot take the third harmonic down 10 dB against the fundamental, so there are two.
-xr_lp1_p lo_in_p lp1_p vss rppd w=4u l=1.58u ; 120 ohm, pole with the 1 pF a side below
-xr_lp1_n lo_in_n lp1_n vss rppd w=4u l=1.58u
-xc_lp1 lp1_p lp1_n cap_cmim w=18.2u l=18.2u ; 0.5 pF across, 1 pF a side
-xr_lp2_p lp1_p split_p vss rppd w=2u l=1.43u ; 220 ohm, second pole
-xr_lp2_n lp1_n split_n vss rppd w=2u l=1.43u
-xc_lp2 split_p split_n cap_cmim w=8.5u l=8.5u ; 0.11 pF across, 0.22 pF a side
+xr_lp1_p lo_in_p lp1_p vss rppd w=4u l=1.44u ; 111 ohm, pole with the 0.55 pF a side below
+xr_lp1_n lo_in_n lp1_n vss rppd w=4u l=1.44u
+xc_lp1 lp1_p lp1_n cap_cmim w=13.51u l=13.51u ; 0.28 pF across, 0.55 pF a side
+xr_lp2_p lp1_p split_p vss rppd w=4u l=1.23u ; 97 ohm, second pole
+xr_lp2_n lp1_n split_n vss rppd w=4u l=1.23u
+xc_lp2 split_p split_n cap_cmim w=8.18u l=8.18u ; 0.10 pF across, 0.2 pF a side
 
-* RC-CR split, 1.4 kohm and 47 fF, wRC = 1 at 2.42 GHz
+* RC-CR split, 509 ohm and 129 fF, wRC = 1 at 2.42 GHz
 * Both shunt elements return to lo_bias, which also biases the first CML stages through them.
-xr_i_p split_p i_p vss rppd w=2u l=10.5u ; 1.4 kohm, high impedance keeps the filter loss down
-xr_i_n split_n i_n vss rppd w=2u l=10.5u
-xc_i_p i_p lo_bias cap_cmim w=5.55u l=5.55u ; 47 fF
-xc_i_n i_n lo_bias cap_cmim w=5.55u l=5.55u
-xc_q_p split_p q_p cap_cmim w=5.55u l=5.55u ; as xc_i_p
-xc_q_n split_n q_n cap_cmim w=5.55u l=5.55u
-xr_q_p q_p lo_bias vss rppd w=2u l=10.5u ; as xr_i_p
-xr_q_n q_n lo_bias vss rppd w=2u l=10.5u
+xr_i_p split_p i_p vss rppd w=4u l=7.575u ; 509 ohm, 4 um wide for matching
+xr_i_n split_n i_n vss rppd w=4u l=7.575u
+xc_i_p i_p lo_bias cap_cmim w=9.23u l=9.23u ; 129 fF
+xc_i_n i_n lo_bias cap_cmim w=9.23u l=9.23u
+xc_q_p split_p q_p cap_cmim w=9.23u l=9.23u ; as xc_i_p
+xc_q_n split_n q_n cap_cmim w=9.23u l=9.23u
+xr_q_p q_p lo_bias vss rppd w=4u l=7.575u ; as xr_i_p
+xr_q_n q_n lo_bias vss rppd w=4u l=7.575u
 
 * equal low-pass at each CML input
-* The split passes three times more third harmonic in Q than in I. The same RC after each output
-* keeps the 90 degrees and takes the harmonic down again, which halved the worst-phase error at fast.
-xr_ib_p i_p ib_p vss rppd w=2u l=10.5u ; 1.4 kohm and 47 fF, a pole at 2.42 GHz
-xr_ib_n i_n ib_n vss rppd w=2u l=10.5u
-xr_qb_p q_p qb_p vss rppd w=2u l=10.5u
-xr_qb_n q_n qb_n vss rppd w=2u l=10.5u
-xc_ib_p ib_p lo_bias cap_cmim w=5.55u l=5.55u
-xc_ib_n ib_n lo_bias cap_cmim w=5.55u l=5.55u
-xc_qb_p qb_p lo_bias cap_cmim w=5.55u l=5.55u
-xc_qb_n qb_n lo_bias cap_cmim w=5.55u l=5.55u
+* The split passes three times more third harmonic in Q than in I, and equal loads on its outputs keep
+* the 90 degrees. This RC takes the harmonic down 6 dB for 2.2 dB of fundamental. Keep it at low impedance:
+* each femtofarad of unequal first-stage input capacitance behind it moves the phase 0.36 degree at fast.
+xr_ib_p i_p ib_p vss rppd w=4u l=11.245u ; 747 ohm, with 55 fF and the stage's 11 fF a pole near 3.1 GHz
+xr_ib_n i_n ib_n vss rppd w=4u l=11.245u
+xr_qb_p q_p qb_p vss rppd w=4u l=11.245u
+xr_qb_n q_n qb_n vss rppd w=4u l=11.245u
+xc_ib_p ib_p lo_bias cap_cmim w=6.02u l=6.02u ; 55 fF
+xc_ib_n ib_n lo_bias cap_cmim w=6.02u l=6.02u
+xc_qb_p qb_p lo_bias cap_cmim w=6.02u l=6.02u
+xc_qb_n qb_n lo_bias cap_cmim w=6.02u l=6.02u
 
 * mirror references
 xm_cml_ref cml_bias cml_bias vss vss sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 25 uA reference
@@ -54,11 +55,11 @@ xm_ef_ref ef_bias ef_bias vss vss sg13_hv_nmos w=5u l=1u ng=2 as=1.7p ad=0.95p p
 
 * I channel, first CML stage
 * The filtered LO is under 0.1 V differential here, too little to limit at slow, so this stage amplifies it first.
-xra_i_p vdda amp_i_p vss rppd w=2u l=8.98u ; 1.2 kohm, gain for full limiting at ff with wcs passives
-xra_i_n vdda amp_i_n vss rppd w=2u l=8.98u
-xqa_i_p amp_i_n ib_p amp_i_tail vss npn13G2 Nx=1 ; 0.15 mA a side
+xra_i_p vdda amp_i_p vss rppd w=2u l=2.816u ; 400 ohm, less delay spread behind the limiter's input
+xra_i_n vdda amp_i_n vss rppd w=2u l=2.816u
+xqa_i_p amp_i_n ib_p amp_i_tail vss npn13G2 Nx=1 ; 0.225 mA a side
 xqa_i_n amp_i_p ib_n amp_i_tail vss npn13G2 Nx=1
-xma_i_tail amp_i_tail cml_bias vss vss sg13_hv_nmos w=48u l=1u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u ; 1:12, 0.3 mA
+xma_i_tail amp_i_tail cml_bias vss vss sg13_hv_nmos w=72u l=1u ng=36 as=14.28p ad=13.68p ps=90.3u pd=85.7u ; 1:18, 0.45 mA
 
 * I channel, limiting stage
 xrc_i_p vdda cml_i_p vss rppd w=2u l=3.74u ; 520 ohm, 0.26 V swing at 0.5 mA
@@ -69,11 +70,11 @@ xmc_i_tail cml_i_tail cml_bias vss vss sg13_hv_nmos w=80u l=1u ng=40 as=15.8p ad
 
 * Q channel, first CML stage
 * The high-pass branch leads by 90 degrees, so its inputs are crossed here and Q lags I.
-xra_q_p vdda amp_q_p vss rppd w=2u l=8.98u ; as xra_i_p
-xra_q_n vdda amp_q_n vss rppd w=2u l=8.98u
+xra_q_p vdda amp_q_p vss rppd w=2u l=2.816u ; as xra_i_p
+xra_q_n vdda amp_q_n vss rppd w=2u l=2.816u
 xqa_q_p amp_q_n qb_n amp_q_tail vss npn13G2 Nx=1 ; as xqa_i_p
 xqa_q_n amp_q_p qb_p amp_q_tail vss npn13G2 Nx=1
-xma_q_tail amp_q_tail cml_bias vss vss sg13_hv_nmos w=48u l=1u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u ; as xma_i_tail
+xma_q_tail amp_q_tail cml_bias vss vss sg13_hv_nmos w=72u l=1u ng=36 as=14.28p ad=13.68p ps=90.3u pd=85.7u ; as xma_i_tail
 
 * Q channel, limiting stage
 xrc_q_p vdda cml_q_p vss rppd w=2u l=3.74u ; as xrc_i_p
