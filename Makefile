@@ -66,7 +66,7 @@ convert: setup rtl layout
 
 # shortest bench of each block at the crossings of the specification's ranges, outside CI
 CROSSING_CORNERS = ss_cold_high,ff_hot_low,ss_passives_bcs,ff_passives_wcs
-CROSSING_BENCHES = bias dac wake powerdown iq_core
+CROSSING_BENCHES = bias dac wake powerdown iq_phases lo_iq iq_bias
 CROSSING_JOBS ?= 4
 
 .PHONY: crossings

@@ -17,7 +17,8 @@ cready ready 0 10f
 
 * The record keeps the single mixer's file name, so measure.powerdown reads it unchanged.
 * KLU: the first 300 ns, the same as in iq_wake, matched Sparse at slow within 8 uV on the IF and 1 uA on the supply.
-.options method=gear klu
+* reltol 2e-3 as in iq_wake
+.options method=gear klu reltol=2e-3
 .control
 set num_threads=1
 save v(en) i(vdda) i(vddl)

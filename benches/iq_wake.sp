@@ -27,7 +27,10 @@ cready ready 0 10f
 * KLU: a 300 ns cut at slow matched Sparse within 8 uV on the IF and 1 uA on the supply in 141 s against 236 s.
 * The phase error and imbalance printed from this run are rough. With a 20 ps step limit iq_core read them
 * up to 0.95 degree and 0.04 dB off, so the rows take them from the iq_core circuit, stepped at 10 ps with the trapezoidal rule.
-.options method=gear klu
+* reltol 2e-3: against the default, whole runs read the offsets within 0.003 mV, ready within 0.005 ns,
+* the current within 0.002 mA, the Vce within 0.003 V and the gain within 0.06 dB at every corner,
+* in a quarter less time at fast.
+.options method=gear klu reltol=2e-3
 .save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(rf_p) v(rf_n) v(en) v(ready) v(xdut.strobe) i(vdda)
 .control
 set num_threads=1

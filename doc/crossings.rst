@@ -10,8 +10,8 @@ at every crossing, outside CI::
     make crossings
 
 The target runs ``signoff sim`` on ``crossings/crossings.toml`` for ``bias``,
-``dac``, ``wake``, ``powerdown`` and the pair's ``iq_core`` into
-``build/crossings/macro``, and on
+``dac``, ``wake``, ``powerdown`` and the pair's ``iq_phases``, ``lo_iq`` and
+``iq_bias`` into ``build/crossings/macro``, and on
 ``crossings/core.toml`` for ``core`` into ``build/crossings/core``. Both
 configurations are the project's own with the four corners of
 ``crossings/corners.toml`` added, so every row without a corner list of its
@@ -79,6 +79,34 @@ iq_core.gain_db            15.50         15.02       15.01            15.17
 iq_core.imbalance_db       0.016         0.024       0.009            0.068
 iq_core.phase_error_deg    0.62          0.03        0.14             0.49
 =========================  ============  ==========  ===============  ===============
+
+The pair's LO buffer, ``bias_q`` and the mirror wires of ``mixer_iq`` have
+changed since, and its nominal rows now take the worst over the LO
+harmonic's phase. Its benches were rerun at the crossings on the cells of
+commit 0f660fe, started at 02:33 UTC on 2026-12-26 (``signoff sim
+crossings/crossings.toml iq_phases lo_iq iq_bias`` into
+``build/crossings/pair``, four jobs, about 5 minutes). The single mixer's
+cells did not change, so its benches were not rerun and the table above
+stands for them. Every row is met, but the nominal phase error at
+ss_passives_bcs is 0.9994 degree against the 1 degree row, with its worst at
+a harmonic phase of 267 degrees. There the bcs passives filter less of the
+harmonic (-38.6 dBc at the split, against -39.7 dBc at ss_cold_high).
+
+================================  ============  ==========  ===============  ===============
+Figure                            ss_cold_high  ff_hot_low  ss_passives_bcs  ff_passives_wcs
+================================  ============  ==========  ===============  ===============
+iq_phases.imbalance_db            0.008         0.023       0.004            0.041
+iq_phases.phase_error_deg         0.51          0.78        1.00             0.54
+same, -3 dBm LO: imbalance_db     0.018         0.045       0.017            0.082
+same, -3 dBm LO: phase_error_deg  0.52          0.71        0.82             0.49
+lo_iq.return_loss_db              11.42         10.64       10.63            11.44
+lo_iq.first_stage_input_v         0.065         0.092       0.090            0.066
+lo_iq.quad_drive_vt               15.9          11.2        17.7             9.5
+lo_iq.idda_ma                     3.86          5.08        5.07             3.88
+lo_iq.vce_max_v                   1.166         1.067       1.199            1.032
+iq_bias.started                   1             1           1                1
+iq_bias.pm_deg                    180           180         180              180
+================================  ============  ==========  ===============  ===============
 
 Against the earlier run on the core with one RF device a side (17:36 and
 18:31 UTC the same day, commit d7e5114 and the pair's final cells), the

@@ -554,11 +554,73 @@ Incomplete limiting with wcs passives
 Step limit and the IF phase
    A 20 ps step limit read the IF phase of ``iq_core`` up to 1 degree off
    (fast: -1.21 degree at 20 ps against -0.19 degree at 5 ps, scratch),
-   which would fail the 1 degree row for nothing. ``iq_core`` steps at
-   5 ps, where 2.5 ps agrees within 0.02 degree, and records 70 ns, which
-   read within 0.0002 dB and 0.0004 degree of a 50 to 150 ns window.
-   ``iq_wake`` keeps 20 ps, so the phase and imbalance it prints are
-   rough, and the rows take them from ``iq_core``.
+   which would fail the 1 degree row for nothing. ``iq_core`` first stepped
+   at 5 ps with gear integration and recorded 70 ns, which read within
+   0.0002 dB and 0.0004 degree of a 50 to 150 ns window. ``iq_wake`` keeps
+   20 ps, so the phase and imbalance it prints are rough, and the rows take
+   them from the ``iq_core`` circuit.
+
+Trapezoidal rule on the pair's signal path
+   The mismatch samples at slow and fast and the three harmonic phases
+   would have taken CI past its budget at 5 ps. Against gear at 2.5 ps
+   (copies of the CI run at d54f889, scratch), gear at 5 ps read the
+   phase error 0.014, 0.025 and 0.005 degree off at tt, slow and fast,
+   while the trapezoidal rule read 0.001 degree off at 5 ps at tt and slow,
+   and 0.007, 0.036 and 0.018 degree off at 10 ps. In sample 1 the
+   trapezoidal rule at 10 ps read 0.006 degree off, gear at 5 ps
+   0.015 degree. The imbalance agreed within 0.0003 dB throughout. At
+   10 ps a run takes half the time of gear at 5 ps at tt and two thirds at
+   slow and fast, so the ``iq_core`` fixture steps at 10 ps with the
+   trapezoidal rule. The whole-pair decks stay on gear: on a 200 ns cut of
+   ``iq_wake`` the trapezoidal rule took a quarter fewer time points but
+   only 5 % less time (scratch), and a 10 ns window start moved the phase
+   of a fast sample by up to 0.012 degree, so the window still starts at
+   20 ns.
+
+Tolerance of the whole-pair runs
+   The pair's added rows would have taken CI past its CPU budget, so
+   ``iq_wake`` and ``iq_powerdown`` run at reltol 2e-3. Against the
+   default 1e-3, whole ``iq_wake`` runs on the cells of d54f889 (the CI
+   run's own at tt and slow, a side-by-side pair at fast, scratch) read
+   the offsets within 0.003 mV, ``ready`` within 0.005 ns, the current
+   within 0.002 mA, the largest Vce within 0.003 V and the smaller
+   channel's gain within 0.06 dB, with a quarter fewer time points. At
+   fast the run took 1003 s against 1340 s side by side. Its rough IF
+   phase moved by up to 0.7 degree, which no row reads. ``iq_powerdown``
+   at fast read 0.4259 uA either way.
+
+Harmonic phase of the nominal rows
+   The nominal rows first drove the LO's third harmonic at 330 degrees,
+   the phase that moved the I/Q phase most at tt, and so judged the
+   mildest case at fast. ``iq_phases`` now runs the ``iq_core`` circuit
+   three times in one ngspice run (``alterparam`` and ``reset``), with the
+   harmonic at 0, 120 and 240 degrees, and fits a constant and a sinusoid
+   to the signed imbalance and phase deviation, whose worst is exact for a
+   small harmonic. Its first record equalled a plain ``iq_core`` run at
+   0 degrees sample for sample, and the fit predicted a separate run at
+   330 degrees within 0.002 degree at tt and fast (``signoff sim`` runs of
+   the benches before the LO buffer change, gear at 5 ps). The post script
+   checks that the three records differ in the harmonic's phase alone and,
+   for the weak-LO rows, that the LO has the level the row asks for. It
+   reads the LO 0.2 % low from the 10 ps steps, so that check allows
+   0.5 %.
+
+Mirror wires of the pair
+   ``mirror_gate`` and ``mirror_cascode`` carry the PTAT mirror's gates
+   across the macro to ``bias_q``. Each is estimated at 400 um of Metal2
+   (30 fF), with 2 fF to a Q IF line. A first estimate also ran each
+   beside one Q LO line for 50 um (2 fF), which loaded that line alone and
+   moved the I/Q phase at fast by 0.17 degree (0.197 against 0.026 degree
+   at 330 degrees, ``signoff sim`` runs of ``iq_core``). The wires must
+   therefore cross the LO lines at right angles and cross all four alike,
+   which the netlists model as 0.5 fF a crossing. A 0.5 pF capacitor
+   holds each net to vdda at ``bias_q``. More capacitance slows the wake:
+   the Q tail settles within 1 % 56 ns after a wake at slow with none,
+   87 ns with 0.5 pF, 119 ns with 1 pF and 183 ns with 2 pF, against the
+   120 ns that ``iq_bias`` allows. ``iq_bias`` starts the bias core from a
+   dead supply and re-enables it with ``bias_q``, the wires and the
+   capacitors in place. The I and Q tails then read 100.0, 85.9 and
+   117.8 uA at tt, slow and fast, equal to four digits.
 
 Phase of the LO against the IF
    The LO buffer's block bench first judged the phase of the fundamental
@@ -576,7 +638,7 @@ Sign of the quadrature
 
 KLU and the pair's operating point
    With KLU, ``iq_core`` lost its operating point at fast ("timestep too
-   small"), so it stays on Sparse. ``iq_wake`` and ``iq_powerdown`` use KLU,
+   small"), so the ``iq_core`` decks stay on Sparse. ``iq_wake`` and ``iq_powerdown`` use KLU,
    which matched Sparse on a 300 ns cut within 8 uV on the IF and 1 uA on
    the supply (141 s against 236 s at slow).
 
@@ -617,6 +679,38 @@ Gain imbalance over mismatch
    amplitude at the first stage, and a limiter whose delay depends less
    on each device's area, are the next routes. The row stays on the
    pending list with the worst figure of the last attempt.
+
+LO buffer for matching
+   The first CML stage saw 33 mV of LO at tt and 23 mV at slow, because
+   the two-pole low-pass and the equal RC after the split each cost about
+   10 dB. Its offset then moved the zero crossings far enough to take LO
+   fundamental from one channel, and the second stage's input capacitance,
+   drawn with the device's area, sat behind the first stage's 1.2 kohm.
+   Three scratch attempts on the extracted cores, with ``iq_core`` at three
+   harmonic phases and ten samples at tt, showed the trade:
+
+   - without the RC after the split, a re-sized low-pass and a 675 ohm,
+     97 fF split gave 86 mV at slow and at most 0.220 dB over mismatch,
+     but the harmonic's worst phase error reached 1.14 degree at fast;
+   - the same with 63 fF across each first-stage output moved the phase
+     at the followers by up to 1 degree, so it went no further;
+   - the old network with the first stages at 400 ohm and 0.45 mA took
+     the amplitude-to-phase term to within 0.06 degree, but read up to
+     0.67 dB over mismatch and 0.098 dB nominal at fast.
+
+   A high-impedance RC after the split would keep more amplitude, but the
+   first stage's 11 fF input capacitance is drawn with each device's area,
+   and behind 2.3 kohm every femtofarad of difference moves the I/Q phase
+   by about 1 degree (AC runs with one device at 1.1 times its area,
+   scratch). The RC after the split therefore stays at low impedance
+   (747 ohm and 55 fF, a pole near 3.1 GHz with the stage's own input), at
+   0.36 degree per femtofarad, behind a 509 ohm, 129 fF split and a
+   re-sized low-pass with a 94 ohm termination. A version sized for 70 mV
+   at slow read 0.88 degree at fast nominally, so the network gives
+   65.5 mV at slow (86 and 92 mV at tt and fast) for 0.59, 0.63 and
+   0.82 degree (``lo_iq`` and the phase fit, before the mirror wires and
+   with gear at 5 ps). The first stages run at 400 ohm and 0.45 mA, and
+   the LO buffer draws 4.39 mA at tt, 0.33 mA more than before.
 
 Two-channel sequencer in Icarus
    Icarus refused a loop-variable index into a packed two-dimensional

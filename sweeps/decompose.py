@@ -171,10 +171,10 @@ def ungrouped(texts, cells):
 
 # run folders
 
-def sample_folders(samples_folder, corner, count):
+def sample_folders(nominal_folder, samples_folder, corner, count):
     """The nominal run and each mismatch sample's run, checked for their seeds."""
+    nominal = nominal_folder / "spec" / BENCH / corner
     spec = samples_folder / "spec" / BENCH
-    nominal = spec / corner
     samples = [spec / f"{corner}_sample_{index}" for index in range(1, count + 1)]
     for folder in [nominal] + samples:
         for name in ("run.sp", "cells.spice", RECORD):
@@ -335,18 +335,21 @@ def decompose(corner, count, groups, jobs, out):
     base = out / corner
     if base.exists():
         shutil.rmtree(base)
+    nominal_folder = base / "nominal"
     samples_folder = base / "samples"
 
-    # samples with every device drawing
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", str(count),
-               "-j", str(jobs), "--out", str(samples_folder)]
-    print(" ".join(command), flush=True)
-    # signoff sim also exits 1 for a missed row, as the pair's mismatch rows are today,
-    # so each run is judged below by its own record and measurement.
-    status = subprocess.run(command, cwd=ROOT).returncode
-    if status not in (0, 1):
-        raise DecompositionError(f"signoff sim failed (exit {status})")
-    nominal, samples = sample_folders(samples_folder, corner, count)
+    # the nominal run, then the samples with every device drawing
+    # No nominal row reads the bench, so a run with samples leaves the nominal case out.
+    for folder, runs in ((nominal_folder, 0), (samples_folder, count)):
+        command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", str(runs),
+                   "-j", str(jobs), "--out", str(folder)]
+        print(" ".join(command), flush=True)
+        # signoff sim also exits 1 for a missed row, so each run is judged below by its own
+        # record and measurement.
+        status = subprocess.run(command, cwd=ROOT).returncode
+        if status not in (0, 1):
+            raise DecompositionError(f"signoff sim failed (exit {status})")
+    nominal, samples = sample_folders(nominal_folder, samples_folder, corner, count)
     spice_folder = samples_folder / "spice"
 
     # the same samples, one group drawing

@@ -136,8 +136,9 @@ def test_prepare_fails_where_the_rewrite_cannot_reach(sample, tmp_path, name, ol
 
 
 def spec_folders(root, seeds):
-    for folder, seed in [("tt", None)] + [(f"tt_sample_{index}", seed) for index, seed in enumerate(seeds, 1)]:
-        path = root / "spec" / "iq_core" / folder
+    runs = [("nominal", "tt", None)] + [("samples", f"tt_sample_{index}", seed) for index, seed in enumerate(seeds, 1)]
+    for out, folder, seed in runs:
+        path = root / out / "spec" / "iq_core" / folder
         path.mkdir(parents=True)
         (path / "run.sp").write_text("* run\n" + (f".option seed={seed} \n" if seed else ""))
         (path / "cells.spice").write_text("")
@@ -146,17 +147,17 @@ def spec_folders(root, seeds):
 
 def test_sample_folders_hold_their_seeds(tmp_path):
     spec_folders(tmp_path, [1, 2])
-    nominal, samples = decompose.sample_folders(tmp_path, "tt", 2)
+    nominal, samples = decompose.sample_folders(tmp_path / "nominal", tmp_path / "samples", "tt", 2)
     assert nominal.name == "tt"
     assert [folder.name for folder in samples] == ["tt_sample_1", "tt_sample_2"]
     with pytest.raises(DecompositionError):
-        decompose.sample_folders(tmp_path, "tt", 3)
+        decompose.sample_folders(tmp_path / "nominal", tmp_path / "samples", "tt", 3)
 
 
 def test_sample_folders_fail_on_a_wrong_seed(tmp_path):
     spec_folders(tmp_path, [1, 7])
     with pytest.raises(DecompositionError):
-        decompose.sample_folders(tmp_path, "tt", 2)
+        decompose.sample_folders(tmp_path / "nominal", tmp_path / "samples", "tt", 2)
 
 
 # figures
