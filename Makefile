@@ -76,6 +76,12 @@ crossings: rtl layout
 	signoff sim crossings/core.toml core --corner $(CROSSING_CORNERS) \
 		-j $(CROSSING_JOBS) --out build/crossings/core
 
+# the pair's whole-circuit runs at slow and fast and its power-down run, outside CI for its CPU budget
+.PHONY: pair_corners
+pair_corners: rtl layout
+	signoff sim sweeps/pair_corners.toml iq_wake --corner slow,fast --samples 0 -j 2 --out build/pair_corners/wake
+	signoff sim sweeps/pair_corners.toml iq_powerdown --corner fast --samples 0 --out build/pair_corners/powerdown
+
 # transistor two-tone runs of the macro's fixture at tt, two step limits, outside CI
 .PHONY: two_tone
 two_tone: rtl layout

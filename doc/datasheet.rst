@@ -471,12 +471,12 @@ strobe, so ``ready`` still comes 37 clock cycles after ``en``.
 
 The LO is terminated near 100 ohm differential and low-passed in two RC
 poles, then split by a series-R, shunt-C branch (I) and a series-C,
-shunt-R branch (Q) of 1.4 kohm and 47 fF. The two outputs are 90 degrees
-apart for any RC spread, and an equal RC after each keeps them so while it
-takes the LO's third harmonic down again. Two CML stages per channel
-(0.3 mA into 1.2 kohm, then 0.5 mA into 520 ohm) limit the filtered LO,
-and four 0.4 mA followers with the pull-ups and keep-alive sinks of
-``lo_buffer`` drive the quads. Q lags I at the quads, so with the RF above
+shunt-R branch (Q) of 509 ohm and 129 fF. The two outputs are 90 degrees
+apart for any RC spread, and an equal RC after each (747 ohm and 55 fF)
+keeps them so while it takes the LO's third harmonic down again. Two CML
+stages per channel (0.45 mA into 400 ohm, then 0.5 mA into 520 ohm) limit
+the filtered LO, and four 0.4 mA followers with the pull-ups and
+keep-alive sinks of ``lo_buffer`` drive the quads. Q lags I at the quads, so with the RF above
 the LO the Q channel's IF leads I's by 90 degrees.
 
 Pins
@@ -507,11 +507,15 @@ LO purity
 
 The RC-CR split is exact for a sine only, and its high-pass branch passes
 three times the low-pass branch's share of a third harmonic. The pair is
-characterised with the LO's third harmonic at -30 dBc at the pins, at the
-phase that moved the I/Q phase most at tt (330 degrees), and the low-pass
-ahead of the split brings it to -43.6 dBc at tt (``lo_iq``). The LO at the
-pins must therefore be a sine with its third harmonic at -30 dBc or less.
-A square or trapezoid LO gives tens of degrees of error.
+characterised with the LO's third harmonic at -30 dBc at the pins. The
+nominal imbalance and phase error are the worst over the harmonic's phase,
+from runs at 0, 120 and 240 degrees, and the mismatch samples take it at
+330 degrees. The low-pass ahead of the split brings it to -39.1 dBc at tt
+(``lo_iq``). The LO at the pins must therefore be a sine with its third
+harmonic at -30 dBc or less. A square or trapezoid LO gives tens of
+degrees of error. The LO input's return loss against 100 ohm is at least
+10.6 dB at 2.42 GHz, and the pair keeps its balance with the LO 3 dB
+down (-3 dBm).
 
 Characteristics
 ~~~~~~~~~~~~~~~

@@ -673,12 +673,55 @@ Gain imbalance over mismatch
    rppd, rsil and rhigh                    0.009 to 0.077    0.04 dB  0.17 to 0.47 deg
    ======================================  ================  =======  ==================
 
-   The limiters now set most of the spread. Their first stage sees about
-   33 mV of LO at tt, so an offset of a few millivolts moves its zero
-   crossings and takes LO fundamental from that channel's quads. More LO
-   amplitude at the first stage, and a limiter whose delay depends less
-   on each device's area, are the next routes. The row stays on the
-   pending list with the worst figure of the last attempt.
+   The limiters then set most of the spread. Their first stage saw about
+   33 mV of LO at tt, so an offset of a few millivolts moved its zero
+   crossings and took LO fundamental from that channel's quads. The LO
+   buffer was then changed for matching (next entry), and the row is met.
+
+Decomposition of the mismatch
+   ``make decomposition`` reruns the ``iq_core`` samples with mismatch on
+   one device group at a time. Imbalance is I less Q, and the phase
+   deviation is each sample's phase error less the nominal run's. Before
+   the LO buffer change (commit 1afd503, ten samples at tt and five at
+   slow):
+
+   =====================  ================  ========  ================  ========
+   Mismatch only in       tt imbalance, dB  rms       tt phase, deg     rms
+   =====================  ================  ========  ================  ========
+   every device           -0.132 to +0.415  0.217     -0.94 to +1.90    0.83
+   first CML stage        -0.102 to +0.574  0.186     -0.45 to +1.08    0.51
+   second CML stage       -0.004 to +0.020  0.007     -1.11 to +2.01    0.98
+   emitter followers      -0.001 to +0.002  0.001     -0.03 to +0.07    0.03
+   quads                  -0.003 to +0.005  0.003     -0.25 to +0.20    0.16
+   RF pairs               -0.185 to +0.057  0.081     -0.06 to +0.01    0.03
+   passives               -0.049 to +0.053  0.034     -0.30 to +0.23    0.15
+   MOS                    -0.060 to +0.054  0.030     -0.12 to +0.11    0.08
+   =====================  ================  ========  ================  ========
+
+   At slow the second stage alone spread the phase from -0.54 to
+   +2.38 degree (1.34 degree rms) and the RF pairs the imbalance from
+   -0.236 to +0.051 dB. After the change (commit 0f660fe, ten samples at
+   tt, with the mirror wires and their decoupling, which draw every
+   sample afresh):
+
+   =====================  ================  ========  ================  ========
+   Mismatch only in       tt imbalance, dB  rms       tt phase, deg     rms
+   =====================  ================  ========  ================  ========
+   every device           -0.132 to +0.152  0.098     -0.95 to +0.42    0.59
+   first CML stage        -0.021 to +0.081  0.027     -0.48 to +0.83    0.41
+   second CML stage       -0.006 to +0.013  0.005     -0.60 to +1.05    0.52
+   emitter followers      -0.003 to -0.001  0.002     -0.04 to +0.09    0.04
+   quads                  -0.005 to +0.001  0.003     -0.25 to +0.19    0.15
+   RF pairs               -0.187 to +0.055  0.082     -0.06 to +0.01    0.03
+   passives               -0.052 to +0.052  0.032     -0.14 to +0.32    0.14
+   MOS                    -0.063 to +0.052  0.030     -0.12 to +0.10    0.07
+   =====================  ================  ========  ================  ========
+
+   More LO at the first stage cut its imbalance share by seven, and the
+   lower first-stage load halved the second stage's phase spread. The RF
+   pairs now set most of the imbalance and the two limiter stages most of
+   the phase. The PTAT core's and the RF bias leg's npn13G2 are in no
+   group.
 
 LO buffer for matching
    The first CML stage saw 33 mV of LO at tt and 23 mV at slow, because
@@ -711,6 +754,18 @@ LO buffer for matching
    0.82 degree (``lo_iq`` and the phase fit, before the mirror wires and
    with gear at 5 ps). The first stages run at 400 ohm and 0.45 mA, and
    the LO buffer draws 4.39 mA at tt, 0.33 mA more than before.
+
+Quadrature trim
+   Every row holds without a trim, but three samples at slow exceed the
+   1 degree aim (1.09, 1.23 and 1.52 degree in CI), and the limiter stages
+   set most of that spread. A trim to reach the aim would need a detector
+   on the two LO fundamentals or on the IF, because one that multiplies
+   the limited LO paths reads duty-cycle error as phase (about 6 degrees
+   for a 1 sigma first-stage offset). Its steps must be under 1 fF, below
+   the smallest MIM capacitor the rules allow (about 2 fF, a 0.8 to
+   1.3 degree step on the split), and its search must run beside the
+   offset search, since a 5-bit search after it puts ``ready`` near
+   1050 ns. It gets a design review of its own before it is built.
 
 Two-channel sequencer in Icarus
    Icarus refused a loop-variable index into a packed two-dimensional
