@@ -245,7 +245,10 @@ decks (the extracted core, every other block as schematic).
        (tt, slow, fast) with -30.8 dBc at the pins. ``iq_core``
        phase_error_deg: 0.30, 0.61 and 0.03 degree; at the four crossings
        0.03 to 0.62 degree. The planted fault that uncrosses the Q stage
-       fails iq_phase_error.
+       fails iq_phase_error. Since the LO buffer was changed for matching
+       (finding 21), ``lo_iq`` reads -39.1, -39.7 and -38.5 dBc at the
+       split (``signoff sim`` at 0f660fe), and the nominal rows take the
+       worst over the harmonic's phase (finding 17).
    * - 13
      - The kit draws each npn13G2 instance's area with a 10 % sigma, so
        the RF pairs alone give about 0.12 dB of sigma in the I/Q gain
@@ -261,7 +264,9 @@ decks (the extracted core, every other block as schematic).
        on the pending list after three recorded attempts; phase error 0.07
        to 1.60 degrees. Nominal imbalance 0.0001, 0.016 and 0.023 dB. With
        mismatch on the RF units alone the imbalance spread fell from 0.18
-       to 0.08 dB rms (*scratch* runs, see the design notes).
+       to 0.08 dB rms (*scratch* runs, see the design notes). The rows
+       are now met and off the pending list, with the samples at slow and
+       fast judged too (finding 16).
    * - 14
      - The current budget left out part of the comparator, the new bias
        outputs and the single mixer's excess over its own items. With
@@ -274,7 +279,9 @@ decks (the extracted core, every other block as schematic).
        0.5 mA LO bias leg bring ``lo_buffer_iq`` to 4.06 mA at tt, against
        about 3.3 mA for ``lo_buffer``.
      - ``iq_wake`` idda_ma at tt: 13.47 mA, of which ``lo_buffer_iq``
-       draws 4.06 mA (``lo_iq`` at tt).
+       draws 4.06 mA (``lo_iq`` at tt). Since the first CML stages run at
+       0.45 mA (finding 20), the LO buffer draws 4.39 mA and the pair
+       IDDATT mA at tt (CI at CICOMMIT).
    * - 15
      - A whole pair run is about twice a ``wake`` run, so the cold
        high-supply ``wake`` run and three pair runs would take CI past its
@@ -287,4 +294,121 @@ decks (the extracted core, every other block as schematic).
      - CI took 2368 s and 198 CPU-minutes with the pair, whose cores now
        hold the unit RF devices. ``iq_wake`` took 1065, 1267 and 1157 s
        (tt, slow, fast), ``iq_core`` 35 to 51 s a run, ``iq_powerdown``
-       579 s and ``wake_steps`` 219 s.
+       579 s and ``wake_steps`` 219 s. With the rows of findings 16 to 18
+       added, CI at e5a4f6d took 242 CPU-minutes, so ``iq_wake`` at slow
+       and fast and ``iq_powerdown`` moved to ``make pair_corners``, outside
+       CI (finding 24).
+
+Findings of the review of the built pair and of its matching plan
+-----------------------------------------------------------------
+
+Figures in this table are from the CI run at CICOMMIT unless a row names
+another run. ``make decomposition`` and the crossings are outside CI and
+are recorded in the design notes and in ``doc/crossings.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it, and its figure
+   * - 16
+     - The pair's I/Q balance did not hold over mismatch: up to 0.433 dB
+       of imbalance in ten samples at tt, and the phase spread by the CML
+       limiters. Samples at slow spread wider, where no row looked.
+     - blocked iq_gain_imbalance_mismatch
+     - Four unit RF devices a side in the drawn core, more LO at the
+       first CML stage and a first stage at 400 ohm and 0.45 mA (see 20
+       and 21). The mismatch rows also judge five samples at slow and at
+       fast. ``make decomposition`` reruns the samples with mismatch on
+       one device group at a time.
+     - ``iq_core`` samples: at most 0.152, 0.132 and 0.168 dB and 0.98,
+       1.52 and 0.80 degree (tt, slow, fast), all rows met. The aim of
+       0.2 dB is met everywhere, the aim of 1 degree is missed by three
+       samples at slow. ``make decomposition`` at tt: imbalance rms
+       0.217 dB before and 0.098 dB after, phase rms 0.83 and
+       0.59 degree.
+   * - 17
+     - The nominal rows drove the LO's third harmonic at the one phase
+       that hurt most at tt, so at fast they judged the mildest case.
+     - hid iq_phase_error's margin
+     - ``iq_phases`` runs the ``iq_core`` circuit with the harmonic at 0,
+       120 and 240 degrees and fits a constant and a sinusoid, whose worst
+       is exact. Both nominal rows read it.
+     - ``iq_phases``: worst phase error 0.605, 0.711 and 0.779 degree,
+       worst imbalance 0.0024, 0.0059 and 0.0225 dB. At the crossings up
+       to 0.9994 degree (ss_passives_bcs).
+   * - 18
+     - ``lo_iq`` and ``lo_iq_weak`` ran in no CI check, so the LO return
+       loss and the balance with a weaker LO were unchecked.
+     - a requirement with no check
+     - Own rows: lo_return_loss from ``lo_iq``, and
+       iq_gain_imbalance_weak_lo and iq_phase_error_weak_lo from
+       ``iq_phases`` at -3 dBm, worst over the harmonic's phase.
+     - ``lo_iq`` return loss 11.12, 11.42 and 10.64 dB. At -3 dBm
+       ``iq_phases`` reads 0.0043, 0.0193 and 0.0428 dB and 0.580, 0.523
+       and 0.717 degree.
+   * - 19
+     - ``mirror_gate`` and ``mirror_cascode`` crossed the macro to
+       ``bias_q`` with no wire load and no decoupling at the far end.
+     - degraded margin, untested
+     - 30 fF of Metal2 on each, 2 fF to a Q IF line and 0.5 fF to each of
+       the four LO lines where they cross them, in ``mixer_iq`` and every
+       bench that wires ``bias_q``. A 0.5 pF capacitor to vdda holds each
+       at ``bias_q``. The wires must not run beside one LO line: 2 fF on
+       one Q line moved the phase by 0.17 degree at fast.
+     - ``iq_bias``: started = 1 and a phase margin of 180 degrees at
+       every corner and crossing, the Q tail within 1 % 87 ns after a
+       wake at slow. The pair's rows hold with the loads in place.
+   * - 20
+     - Unit devices in the limiters would raise the phase spread at the
+       same current.
+     - left the 1 degree aim open
+     - The first CML stage's loads fall from 1.2 kohm to 400 ohm at
+       0.45 mA instead of 0.3 mA, so the second stage's input capacitance
+       sits behind a third of the resistance. The limiters keep Nx = 1
+       devices. The LO buffer draws 4.39 mA at tt, 0.33 mA more.
+     - ``make decomposition`` at tt: the second stage's phase spread fell
+       from 0.98 to 0.52 degree rms. ``iq_wake`` idda_ma at tt: IDDATT mA.
+   * - 21
+     - The first CML stage saw 33 mV of LO at tt and 22 to 27 mV at slow,
+       so its offset took LO fundamental from one channel.
+     - blocked iq_gain_imbalance_mismatch
+     - The low-pass, the split and the RC after it are re-sized at lower
+       impedance for 65.5 mV at slow. The plan's 70 mV was not reached:
+       a network sized for it read 0.88 degree nominally at fast (see
+       the design notes). ``lo_iq`` prints the first stage's input and the
+       duty cycle at the quads.
+     - ``lo_iq``: 86.0, 65.5 and 91.7 mV at the first stage, duty cycle
+       50.00 % at every corner. ``make decomposition``: the first stage's
+       imbalance spread fell from 0.186 to 0.027 dB rms.
+   * - 22
+     - A quadrature trim as first sketched would read duty-cycle error as
+       phase, step in 0.8 to 1.3 degree, and push ``ready`` past 1 us.
+     - would have blocked iq_phase_error_mismatch or iq_ready_time
+     - No trim is built. Every row is met without one. The design notes
+       give what a trim would need for the 1 degree aim.
+     - none
+   * - 23
+     - A cap_cmim's bottom plate carries about 1 fF to the substrate. In
+       the netlist's orientation only the Q outputs of the split carry
+       it, which the schematic cannot show.
+     - blocks iq_phase_error at slow on the drawn LO buffer
+     - Open. The LO buffer is still a schematic. When it is drawn, the Q
+       series capacitors are turned or the I outputs get an equal dummy
+       plate, and the i, q, ib and qb node capacitances are matched within
+       0.2 fF.
+     - the drawn LO buffer's own run, not built yet
+   * - 24
+     - Sweeping the harmonic's phase finely at every corner would cost
+       about 20 CPU-minutes.
+     - costs CI past its budget
+     - Three phases 120 degrees apart and the exact fit. The ``iq_core``
+       circuit steps at 10 ps with the trapezoidal rule, and the
+       whole-pair decks run at reltol 2e-3, both checked against the
+       earlier settings (design notes).
+     - ``iq_phases`` took PHASESTIME s a corner in CI, three runs each.
+       CI took CIWALL s and CICPU CPU-minutes.

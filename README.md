@@ -235,12 +235,14 @@ netlist into `build/`), `make model` (the model's OSDI file), `make flow`
 (the sequencer through the OpenROAD flow into `build/flow`), `make images`
 (the picture of the drawn core), `make plots` (the datasheet's curves from
 the last sign-off run), `make crossings` (the block benches and the pair's
-`iq_core` at the crossings of the specification's ranges, outside CI),
-`make two_tone` (transistor two-tone runs of the macro's fixture at tt,
-outside CI, about 30 minutes on four cores) and `make decomposition` (the
-pair's `iq_core` mismatch samples rerun with the kit's mismatch on one device
-group at a time, outside CI, into `build/decomposition/<corner>/table.md`;
-ten samples at tt take about 25 minutes on three cores). Its variables
+`iq_phases`, `lo_iq` and `iq_bias` at the crossings of the specification's
+ranges, outside CI), `make pair_corners` (the whole pair at slow and fast and
+its power-down run, outside CI, see Run time), `make two_tone` (transistor
+two-tone runs of the macro's fixture at tt, outside CI, about 30 minutes on
+four cores) and `make decomposition` (the pair's `iq_core` mismatch samples
+rerun with the kit's mismatch on one device group at a time, outside CI,
+into `build/decomposition/<corner>/table.md`; ten samples at tt took 12
+minutes on three cores). Its variables
 `DECOMPOSITION_CORNER`, `DECOMPOSITION_SAMPLES`, `DECOMPOSITION_GROUPS` (`all`,
 or some of `first_stage,second_stage,followers,quads,rf_pairs,passives,mos`)
 and `DECOMPOSITION_JOBS` default to tt, 10, all and 3.
