@@ -192,7 +192,7 @@ source column says whether it comes from the extracted layout of the
 Gilbert core (inside the schematics of the other blocks), from the
 schematic, from the Verilog-A model or from the routed sequencer, and names
 the bench that made it. Unless a figure says otherwise, it comes from the
-CI run of ``.ci/run`` at commit d54f889 on a clean clone. The RF and LO are driven from
+CI run of ``.ci/run`` at commit 91ac5e8 on a clean clone (every single-mixer figure equals that of the CI run at d54f889). The RF and LO are driven from
 100 ohm differential sources, the LO at 2.42 GHz and 0 dBm, the RF at
 2.44 GHz and -30 dBm, into the rated IF load. Limits are the
 specification's. A dash means the figure was not taken at that corner.
@@ -520,13 +520,19 @@ down (-3 dBm).
 Characteristics
 ~~~~~~~~~~~~~~~
 
-Figures are from the CI run named above, on the extracted cores inside the
-schematics of the other blocks. Gain imbalance and phase error come from
-``iq_core``, the pair's signal path started from its operating point with a
-5 ps step limit. The other figures come from ``iq_wake``, the whole pair
-through wake-up, calibration, a -30 dBm tone, a 0 dBm burst and power-down,
-and ``iq_powerdown``. The limits are the pair's own rows in
-``signoff/mixer.toml``.
+Figures are simulations of the extracted Gilbert cores inside the
+schematics of the other blocks, LO buffer included. The tt column comes
+from the CI run named above. ``iq_wake`` at slow and fast and
+``iq_powerdown`` run outside CI, in ``make pair_corners`` (``signoff sim``
+on the cells of commit 91ac5e8), to keep CI within its CPU budget; the
+other slow and fast figures come from the CI run. ``iq_phases`` runs the
+pair's signal path from its operating point three times, with the LO's
+third harmonic (-30 dBc) at 0, 120 and 240 degrees, and the rows take the
+exact worst over that phase from a constant and a sinusoid through the
+three runs. ``iq_core`` runs the same circuit once in each mismatch
+sample. ``iq_wake`` takes the whole pair through wake-up, calibration, a
+-30 dBm tone, a 0 dBm burst and power-down. The limits are the pair's own
+rows in ``signoff/mixer.toml`` and ``sweeps/pair_corners.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -539,84 +545,166 @@ and ``iq_powerdown``. The limits are the pair's own rows in
      - Limit
      - Source and run
    * - Conversion gain, I and Q
-     - 15.10, 15.10 dB
-     - 15.23, 15.27 dB
-     - 14.99, 14.98 dB
+     - 15.20, 15.14 dB
+     - 15.32, 15.30 dB
+     - 15.06, 14.99 dB
      - at least 10 dB
-     - extracted cores, ``iq_wake``
-   * - Gain imbalance, nominal devices
-     - 0.0001 dB
-     - 0.016 dB
-     - 0.023 dB
+     - ``iq_wake``; slow and fast in ``make pair_corners``
+   * - Gain imbalance, nominal devices, worst over the harmonic's phase
+     - 0.0024 dB
+     - 0.0059 dB
+     - 0.0225 dB
      - at most 0.1 dB
-     - extracted cores, ``iq_core``
-   * - Phase error from 90 degrees, nominal devices
-     - 0.30 deg
-     - 0.61 deg
-     - 0.03 deg
+     - ``iq_phases``
+   * - Phase error from 90 degrees, the same
+     - 0.60 deg
+     - 0.71 deg
+     - 0.78 deg
      - at most 1 deg
-     - extracted cores, ``iq_core``
+     - ``iq_phases``
    * - Image rejection from the two above
-     - 51.5 dB
-     - 45.4 dB
-     - 57.3 dB
+     - 45.5 dB
+     - 44.1 dB
+     - 43.2 dB
      -
      - calculated
+   * - Gain imbalance with -3 dBm of LO, nominal devices
+     - 0.0043 dB
+     - 0.0193 dB
+     - 0.0428 dB
+     - at most 0.1 dB
+     - ``iq_phases`` at -3 dBm
+   * - Phase error with -3 dBm of LO, nominal devices
+     - 0.58 deg
+     - 0.52 deg
+     - 0.72 deg
+     - at most 1 deg
+     - ``iq_phases`` at -3 dBm
+   * - Gain imbalance over mismatch, worst sample
+     - 0.152 dB, sample 10
+     - 0.132 dB, sample 5
+     - 0.168 dB, sample 5
+     - at most 0.3 dB in every sample
+     - ``iq_core``, 10 samples at tt and 5 at slow and fast
+   * - Phase error over mismatch, worst sample
+     - 0.98 deg, sample 4
+     - 1.52 deg, sample 4
+     - 0.80 deg, sample 3
+     - at most 2 deg in every sample
+     - ``iq_core``, the same samples
+   * - Image rejection over mismatch, lowest sample
+     - 39.6 dB, sample 5
+     - 36.8 dB, sample 4
+     - 39.8 dB, sample 3
+     -
+     - calculated for each sample
+   * - LO input return loss against 100 ohm, 2.42 GHz
+     - 11.12 dB
+     - 11.42 dB
+     - 10.64 dB
+     - at least 10 dB
+     - ``lo_iq``
    * - Residual offset after calibration, larger channel
      - 0.79 mV
      - 0.72 mV
      - 0.86 mV
      - at most 8 mV
-     - extracted cores, ``iq_wake``
+     - ``iq_wake``; slow and fast in ``make pair_corners``
    * - Enable to ready
      - 749.5 ns
      - 749.6 ns
      - 749.4 ns
      - at most 1000 ns
-     - extracted cores, ``iq_wake``
+     - ``iq_wake``; slow and fast in ``make pair_corners``
    * - Analog supply current, calibrated, LO running
-     - 13.47 mA
-     - 11.32 mA
-     - 16.08 mA
+     - 13.80 mA
+     - 11.60 mA
+     - 16.47 mA
      - at most 15 mA at tt
-     - extracted cores, ``iq_wake``
+     - ``iq_wake``; slow and fast in ``make pair_corners``
    * - Power-down current, both supplies
      - -
      - -
      - 0.43 uA
      - at most 2 uA at fast
-     - extracted cores, ``iq_powerdown``
+     - ``iq_powerdown`` in ``make pair_corners``
    * - Largest npn13G2 Vce over the whole run
-     - 1.111 V
-     - 1.294 V
-     - 1.079 V
+     - 1.114 V
+     - 1.285 V
+     - 1.076 V
      - at most 1.5 V
-     - extracted cores, ``iq_wake``
+     - ``iq_wake``; slow and fast in ``make pair_corners``
 
 The image rejection is 10 log((1 + 2g cos p + g^2) / (1 - 2g cos p + g^2))
-for a gain ratio g and a phase error p. The current row is judged at tt as
-the single mixer's is. At fast, 3.6 V and 85 C the pair draws 16.1 mA,
+for a gain ratio g and a phase error p, taken for the nominal rows from
+the worst imbalance and the worst phase error together, which may fall at
+different phases of the harmonic. The current row is judged at tt as the
+single mixer's is. At fast, 3.6 V and 85 C the pair draws 16.5 mA,
 because every bias current rises with the supply's corner and the
-temperature. The slow Vce peak is on a quad of the I core in the 0 dBm
-burst, as in the single mixer. In the supply ramp the pair's largest Vce is
-1.109 V at tt and 1.247 V at slow, on the first CML stage of the LO
+temperature. Of the pair's current, the LO buffer draws 4.39, 3.74 and
+5.21 mA at tt, slow and fast (``lo_iq``). The slow Vce peak is on a quad of the I core in the
+0 dBm burst, as in the single mixer. In the supply ramp the pair's largest
+Vce is 1.114 V at tt and 1.252 V at slow, on the first CML stage of the LO
 buffer. The whole-pair run steps at 20 ps, which reads the IF phase up to
 about a degree off, so its phase figures are not quoted.
 
-Over ten fixed-seed mismatch samples at tt (``iq_core`` with its samples),
-the gain imbalance reads 0.074 to 0.415 dB and the phase error 0.07 to
-1.60 degrees. The pair's rows allow 0.3 dB and 2 degrees in every sample.
-Samples 1, 4 and 8 miss the gain row (0.340, 0.311 and 0.415 dB), and the
-row is on the pending list. The image rejection of the samples is 32.4 to
-44.9 dB, with sample 8 the lowest. The kit draws each npn13G2 instance's
-area with a 10 % sigma, and both the RF pairs and the LO buffer's limiters
-turn that into gain imbalance. The RF pairs are four unit devices a side,
-which halved their share (0.08 dB rms with mismatch on the RF units alone,
-against 0.18 dB with one device a side). Most of the rest comes from the
-LO buffer's CML limiters (0.12 dB rms with mismatch on their npn13G2
-alone), and less from the MOS devices and the resistors (0.03 and
-0.04 dB rms). These are *scratch* runs of the ten samples, described in
-the design notes.
+The worst mismatch samples are these (``iq_core``, CI run named above).
+The kit draws each npn13G2 instance's area on its own, and the
+decomposition in the design notes (``make decomposition`` at tt, ten
+samples, on the cells of commit 0f660fe) finds that the RF pairs set most
+of the imbalance (0.082 dB rms with mismatch on them alone) and the two
+CML stages of each channel most of the phase spread (0.41 and
+0.52 degree rms).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and sample
+     - Imbalance, I less Q
+     - Phase from 90 degrees
+     - Image rejection
+     - Worst in
+   * - tt, sample 10
+     - +0.152 dB
+     - -0.62 deg
+     - 39.7 dB
+     - imbalance
+   * - tt, sample 4
+     - +0.093 dB
+     - -0.98 deg
+     - 39.9 dB
+     - phase
+   * - tt, sample 5
+     - +0.144 dB
+     - -0.73 deg
+     - 39.6 dB
+     - image rejection
+   * - slow, sample 5
+     - +0.132 dB
+     - -1.23 deg
+     - 37.6 dB
+     - imbalance
+   * - slow, sample 4
+     - +0.099 dB
+     - -1.52 deg
+     - 36.8 dB
+     - phase and image rejection
+   * - fast, sample 5
+     - +0.168 dB
+     - -0.14 deg
+     - 40.2 dB
+     - imbalance
+   * - fast, sample 3
+     - +0.131 dB
+     - +0.80 deg
+     - 39.8 dB
+     - phase and image rejection
+
+Every sample meets the rows of 0.3 dB and 2 degrees, and the aim of
+0.2 dB. The aim of 1 degree is missed at slow by samples 4, 5 and 1
+(1.52, 1.23 and 1.09 degree); the design notes say what a quadrature trim
+would need to reach it. The phase deviation is the sample's phase less
+90 degrees, with the LO harmonic at 330 degrees in every sample.
 
 .. figure:: img/iq_outputs.png
    :width: 80%

@@ -589,6 +589,18 @@ Tolerance of the whole-pair runs
    phase moved by up to 0.7 degree, which no row reads. ``iq_powerdown``
    at fast read 0.4259 uA either way.
 
+The pair's corners outside CI
+   CI at e5a4f6d still took 242 CPU-minutes, so ``iq_wake`` at slow and
+   fast and ``iq_powerdown`` moved to ``make pair_corners``. Its first
+   configuration included ``signoff/mixer.toml`` and ran ``signoff sim``
+   with ``--corner slow,fast``, which replaces each row's corners, so
+   iq_active_current, a tt row, was judged at fast (16.47 mA against
+   15 mA), the command exited 1 and make stopped before ``iq_powerdown``.
+   ``sweeps/pair_corners.toml`` now takes the macro's circuit from
+   ``signoff/mixer.circuit.toml``, which ``signoff/mixer.toml`` includes
+   too, with the locked limits and its own ``iq_wake`` bench, so it judges
+   only its own rows.
+
 Harmonic phase of the nominal rows
    The nominal rows first drove the LO's third harmonic at 330 degrees,
    the phase that moved the I/Q phase most at tt, and so judged the

@@ -281,7 +281,7 @@ decks (the extracted core, every other block as schematic).
      - ``iq_wake`` idda_ma at tt: 13.47 mA, of which ``lo_buffer_iq``
        draws 4.06 mA (``lo_iq`` at tt). Since the first CML stages run at
        0.45 mA (finding 20), the LO buffer draws 4.39 mA and the pair
-       IDDATT mA at tt (CI at CICOMMIT).
+       13.80 mA at tt (CI at 91ac5e8).
    * - 15
      - A whole pair run is about twice a ``wake`` run, so the cold
        high-supply ``wake`` run and three pair runs would take CI past its
@@ -302,7 +302,7 @@ decks (the extracted core, every other block as schematic).
 Findings of the review of the built pair and of its matching plan
 -----------------------------------------------------------------
 
-Figures in this table are from the CI run at CICOMMIT unless a row names
+Figures in this table are from the CI run at 91ac5e8 unless a row names
 another run. ``make decomposition`` and the crossings are outside CI and
 are recorded in the design notes and in ``doc/crossings.rst``.
 
@@ -372,7 +372,7 @@ are recorded in the design notes and in ``doc/crossings.rst``.
        sits behind a third of the resistance. The limiters keep Nx = 1
        devices. The LO buffer draws 4.39 mA at tt, 0.33 mA more.
      - ``make decomposition`` at tt: the second stage's phase spread fell
-       from 0.98 to 0.52 degree rms. ``iq_wake`` idda_ma at tt: IDDATT mA.
+       from 0.98 to 0.52 degree rms. ``iq_wake`` idda_ma at tt: 13.80 mA.
    * - 21
      - The first CML stage saw 33 mV of LO at tt and 22 to 27 mV at slow,
        so its offset took LO fundamental from one channel.
@@ -409,6 +409,11 @@ are recorded in the design notes and in ``doc/crossings.rst``.
      - Three phases 120 degrees apart and the exact fit. The ``iq_core``
        circuit steps at 10 ps with the trapezoidal rule, and the
        whole-pair decks run at reltol 2e-3, both checked against the
-       earlier settings (design notes).
-     - ``iq_phases`` took PHASESTIME s a corner in CI, three runs each.
-       CI took CIWALL s and CICPU CPU-minutes.
+       earlier settings (design notes). CI at e5a4f6d still took
+       242 CPU-minutes, so ``iq_wake`` at slow and fast and
+       ``iq_powerdown`` run in ``make pair_corners``, outside CI, with
+       rows of their own.
+     - ``iq_phases`` took 77 to 115 s a run in CI, with the three harmonic
+       phases in one deck. CI took 2214 s and 171 CPU-minutes.
+       ``make pair_corners`` on the cells of 91ac5e8: every row met,
+       ``iq_wake`` 1132 and 1057 s at slow and fast, ``iq_powerdown`` 471 s.

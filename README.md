@@ -56,10 +56,12 @@ the schematics of the other blocks, simulated in ngspice 45 with the kit
 models, junction areas and estimated wire loads between the blocks. The
 iip3 and model_gain rows come from the Verilog-A model, whose parameters the
 `model` bench takes from block runs at the same corner. "CI" is the run of
-`.ci/run` on a clean clone at commit d54f889 on 2026-12-25, with an empty
-HOME. It ended SIGNOFF PASS for `signoff/gilbert_core.toml` and SIGNOFF
-OPEN for `signoff/mixer.toml`, whose only failing row is the pair's gain
-imbalance in three mismatch samples, on the pending list. signoff's own tables
+`.ci/run` on a clean clone at commit 91ac5e8 on 2026-12-26, with an empty
+HOME. It ended SIGNOFF PASS for both `signoff/gilbert_core.toml` and
+`signoff/mixer.toml` (45 of 45 items), caught every planted fault (one in
+the core's configuration, five in the macro's), and ran with the pending
+list empty. Every figure of the single mixer in it equals that
+of the CI run at d54f889, whose single-mixer cells it shares. signoff's own tables
 say "met on the schematic" for the macro rows, because every block except
 the core has no layout. The active current at slow and fast, and the Vce of
 each phase, are figures of the same `wake` runs that the rows do not judge.
@@ -97,33 +99,64 @@ that corner.
 | shutdown_order (own row) | at most 0 | 0 | - | - | RTL (Icarus) |
 
 The quadrature pair's rows are the project's own, in `signoff/mixer.toml`
-beside the specification's. Gain imbalance and phase error come from
-`iq_core`, the pair's signal path from its operating point with the LO's
-third harmonic at -30 dBc. The whole-pair rows come from `iq_wake`, and
-the power-down current from `iq_powerdown`.
+beside the specification's, and in `sweeps/pair_corners.toml` for the
+whole pair at slow and fast. Gain imbalance and phase error come from
+`iq_phases`, the pair's signal path from its operating point with the LO's
+third harmonic at -30 dBc at 0, 120 and 240 degrees, read at the exact
+worst over that phase; the mismatch rows come from `iq_core`, the same
+circuit once in each sample. The whole-pair rows come from `iq_wake`, the
+LO port's return loss from `lo_iq` and the mirror wires' start-up from
+`iq_bias`. The tt column, and every figure of `iq_phases`, `iq_core`,
+`lo_iq` and `iq_bias`, is from the CI run; `iq_wake` at slow and fast and
+`iq_powerdown` are from `make pair_corners` (`signoff sim` on the cells of
+91ac5e8, see Run time), marked "pc".
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
-| iq_function: the pair wakes, calibrates both channels and converts | at least 1 | 1 | 1 | 1 | extracted cores |
-| iq_gain, the smaller channel | at least 10 dB | 15.10 dB | 15.23 dB | 14.98 dB | extracted cores |
-| iq_gain_imbalance, nominal devices | at most 0.1 dB | 0.0001 dB | 0.016 dB | 0.023 dB | extracted cores |
-| iq_phase_error, nominal devices | at most 1 deg | 0.30 deg | 0.61 deg | 0.03 deg | extracted cores |
-| iq_gain_imbalance_mismatch, 10 samples | at most 0.3 dB | worst 0.415 dB, sample 8; samples 1 and 4 also over (missed, pending) | - | - | extracted cores |
-| iq_phase_error_mismatch, 10 samples | at most 2 deg | worst 1.60 deg | - | - | extracted cores |
-| iq_offset, the larger channel | at most 8 mV | 0.79 mV | 0.72 mV | 0.86 mV | extracted cores |
-| iq_ready_time | at most 1000 ns | 749.5 ns | 749.6 ns | 749.4 ns | extracted cores |
-| iq_active_current | at most 15 mA | 13.47 mA | 11.32 mA (not judged) | 16.08 mA (not judged) | extracted cores |
-| iq_powerdown_current | at most 2 uA | - | - | 0.43 uA | extracted cores |
-| iq_vce, over the whole pair run | at most 1.5 V | 1.111 V | 1.294 V | 1.079 V | extracted cores |
+| iq_function: the pair wakes, calibrates both channels and converts | at least 1 | 1 | 1 (pc) | 1 (pc) | extracted cores |
+| iq_gain, the smaller channel | at least 10 dB | 15.14 dB | 15.30 dB (pc) | 14.99 dB (pc) | extracted cores |
+| iq_gain_imbalance, nominal devices, worst over the harmonic's phase | at most 0.1 dB | 0.0024 dB | 0.0059 dB | 0.0225 dB | extracted cores |
+| iq_phase_error, the same | at most 1 deg | 0.60 deg | 0.71 deg | 0.78 deg | extracted cores |
+| iq_gain_imbalance_weak_lo, -3 dBm of LO (own row) | at most 0.1 dB | 0.0043 dB | 0.0193 dB | 0.0428 dB | extracted cores |
+| iq_phase_error_weak_lo, -3 dBm of LO (own row) | at most 1 deg | 0.58 deg | 0.52 deg | 0.72 deg | extracted cores |
+| iq_gain_imbalance_mismatch and _corners, 10 samples at tt, 5 at slow and fast | at most 0.3 dB | worst 0.152 dB (sample 10) | worst 0.132 dB (sample 5) | worst 0.168 dB (sample 5) | extracted cores |
+| iq_phase_error_mismatch and _corners, the same samples | at most 2 deg | worst 0.98 deg (sample 4) | worst 1.52 deg (sample 4) | worst 0.80 deg (sample 3) | extracted cores |
+| lo_return_loss, against 100 ohm at 2.42 GHz (own row) | at least 10 dB | 11.12 dB | 11.42 dB | 10.64 dB | schematic LO buffer |
+| iq_bias_startup, with the mirror wires' loads (own row) | at least 1 | 1 | 1 | 1 | schematic |
+| iq_bias_stability, the same (own row) | at least 60 deg | 180 deg | 180 deg | 180 deg | schematic |
+| iq_offset, the larger channel | at most 8 mV | 0.79 mV | 0.72 mV (pc) | 0.86 mV (pc) | extracted cores |
+| iq_ready_time | at most 1000 ns | 749.5 ns | 749.6 ns (pc) | 749.4 ns (pc) | extracted cores |
+| iq_active_current | at most 15 mA | 13.80 mA | 11.60 mA (pc, not judged) | 16.47 mA (pc, not judged) | extracted cores |
+| iq_powerdown_current | at most 2 uA | - | - | 0.43 uA (pc) | extracted cores |
+| iq_vce, over the whole pair run | at most 1.5 V | 1.114 V | 1.285 V (pc) | 1.076 V (pc) | extracted cores |
 | iq_logic_bench, two channels | at most 0 | 0 | - | - | RTL (Icarus) |
 | iq_logic_reset, two channels (own addition) | at most 0 | 0 | - | - | RTL (Icarus) |
 | iq_logic_slack, routed two-channel sequencer | at least 0 ns | 0.1245 ns (hold, fast) | - | - | routed sequencer |
 | iq_logic_violations | at most 0 | 0 | - | - | routed sequencer |
 
-The pair draws 16.08 mA at fast (3.6 V, 85 C), over the 15 mA that its row
+The pair draws 16.47 mA at fast (3.6 V, 85 C), over the 15 mA that its row
 judges at tt, because every bias current rises at that corner. The
-imbalance and phase error give 45 to 57 dB of image rejection at the
-corners and 32 to 45 dB in the mismatch samples (see the datasheet).
+nominal imbalance and phase error give 43.2 to 45.5 dB of image rejection at
+the corners and the mismatch samples 36.8 to 51.6 dB (see the datasheet). The
+aim of 0.2 dB over mismatch holds at every corner; the aim of 1 degree is
+missed by samples 4, 5 and 1 (1.52, 1.23 and 1.09 degree) at slow, where the rows allow 2 degrees.
+`make decomposition` at tt (on the cells of 0f660fe, ten samples) gives
+the share of each device group:
+
+| Mismatch only in | Imbalance rms, before | after | Phase rms, before | after |
+|---|---|---|---|---|
+| every device | 0.217 dB | 0.098 dB | 0.83 deg | 0.59 deg |
+| first CML stage | 0.186 dB | 0.027 dB | 0.51 deg | 0.41 deg |
+| second CML stage | 0.007 dB | 0.005 dB | 0.98 deg | 0.52 deg |
+| emitter followers | 0.001 dB | 0.002 dB | 0.03 deg | 0.04 deg |
+| quads | 0.003 dB | 0.003 dB | 0.16 deg | 0.15 deg |
+| RF pairs | 0.081 dB | 0.082 dB | 0.03 deg | 0.03 deg |
+| passives | 0.034 dB | 0.032 dB | 0.15 deg | 0.14 deg |
+| MOS | 0.030 dB | 0.030 dB | 0.08 deg | 0.07 deg |
+
+"Before" is the LO buffer of commit 1afd503, "after" that of 0f660fe, with
+more LO at the first CML stage and that stage at 400 ohm and 0.45 mA (see
+the design notes).
 
 The drawn core is 67.1 um by 87.6 um (5875 um2), has no DRC error in the
 kit's deck, matches its schematic in LVS and carries 222.3 fF of extracted
@@ -133,8 +166,10 @@ the core's axis, because the kit draws each npn13G2 instance's area on its
 own and only separate units average the draw. The planted faults were all
 caught in CI: the swapped quad collectors fail LVS, the start-up drain on
 the wrong net fails startup, the short RF-pair emitter resistors fail
-iip3, the sequencer trim left out of the reset fails logic_reset, and the
-inverted search decision fails logic_bench. The datasheet, `doc/datasheet.rst`, gives the
+iip3, the sequencer trim left out of the reset fails logic_reset, the
+inverted search decision fails logic_bench, and the Q stage's LO inputs
+left uncrossed in `lo_buffer_iq` fail iq_phase_error (180.6 degrees at
+fast). The datasheet, `doc/datasheet.rst`, gives the
 characteristics, the sequence and the typical curves.
 
 The largest Vce of each phase of the `wake` run (CI) shows where the margin
@@ -157,9 +192,8 @@ The crossings of the specification's ranges are recorded in
 `doc/crossings.rst`.
 
 Rows not met or not yet measurable are listed with their reasons in
-`signoff/pending`, which CI prints. It holds one row, the pair's gain
-imbalance over mismatch, missed in three of ten samples after three
-recorded attempts (see the design notes).
+`signoff/pending`, which CI prints. It is empty: every row of both
+configurations and of `sweeps/pair_corners.toml` is met.
 
 ## Ports
 
@@ -249,28 +283,50 @@ and `DECOMPOSITION_JOBS` default to tt, 10, all and 3.
 
 ### Run time
 
-The CI run at d54f889 took 2368 s of wall time on the 8-core machine and
-11882 s of user CPU time (198 CPU-minutes, against the budget of 200 that
-lets CI land within 120 minutes on two cores). That is 568 s over the
-30-minute aim, and the CPU budget has 2 minutes to spare. The pole of the
-wall time is the pair's `iq_wake` run at slow, which took 1267 s and
-started once the single mixer's runs had freed the cores.
+The CI run at 91ac5e8 took 2214 s of wall time on the 8-core machine and
+10274 s of user CPU time (171 CPU-minutes, against the budget of 200 that
+lets CI land within 120 minutes on two cores), read by `/usr/bin/time`
+around `.ci/run` with nothing else running. That is 414 s over the
+30-minute aim. The pole of the wall time is the pair's `iq_wake` run at tt,
+which started once most of the single mixer's runs had freed the cores,
+and the five planted faults after it (286 s).
 
-Single-thread run times in that run, read from the run folders' file
-times while the other runs shared the machine:
+Single-thread run times in that run, from the run folders' file times
+while the other runs shared the machine:
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
-| `calibrate` | 10 mismatch samples at tt | 347 to 415 |
-| `wake` | tt, slow, fast | 600, 713, 624 |
-| `wake_steps` | slow at 3.6 V | 219 |
-| `powerdown` | fast | 224 |
-| `iq_wake` | tt, slow, fast | 1065, 1267, 1157 |
-| `iq_powerdown` | fast | 579 |
-| `iq_core` | tt, slow, fast and 10 samples at tt | 35 to 51 |
-| `model` | tt, slow, fast | 55 to 67 |
-| `drift` | 10 mismatch samples at tt | 49 to 57 |
-| `flow` | both widths, two threads each | 125 |
+| `calibrate` | 10 mismatch samples at tt | 378 to 460 |
+| `wake` | tt, slow, fast | 656, 746, 669 |
+| `wake_steps` | slow at 3.6 V | 233 |
+| `powerdown` | fast | 243 |
+| `iq_wake` | tt | 947 |
+| `iq_phases` | tt, slow, fast, each at 0 dBm and -3 dBm of LO, three harmonic phases a run | 77 to 115 |
+| `iq_core` | 10 samples at tt, 5 at slow and 5 at fast | 24 to 40 |
+| `model` | tt, slow, fast | 59 to 69 |
+| `drift` | 10 mismatch samples at tt | 52 to 60 |
+| `flow` | both widths, two threads each | 127 |
+| `lo_iq` | tt, slow, fast | 13 to 17 |
+
+The first CI run of the matching work, at e5a4f6d, ended SIGNOFF PASS for
+both configurations but took 2663 s and 14501 s of user time
+(242 CPU-minutes), over the budget. In it `iq_wake` took 1157, 1256 and
+1159 s (tt, slow, fast), `iq_powerdown` 554 s and `calibrate` 417 to
+502 s a sample; the benches that had not changed since d54f889 took 16 to
+33 % longer than in that run, so the machine was slower too (a fixed
+25 ns `iq_core` cut took 12.2 s alone at 01:00 UTC and 17.7 s alone at
+04:10 UTC that night, and 24.5 s beside seven other jobs). `iq_wake` at slow and fast
+and `iq_powerdown`, about 50 of those CPU-minutes, therefore moved to
+`make pair_corners` (`sweeps/pair_corners.toml`), which judges them in
+rows of their own; their tt rows stay in CI. `make pair_corners` on the
+cells of 91ac5e8, with nothing else running, took 1132 and 1057 s for
+`iq_wake` at slow and fast side by side and 471 s for `iq_powerdown`
+(an earlier run of the same decks that hour: 983, 922 and 457 s), and
+met every row of `sweeps/pair_corners.toml`.
+
+The CI run at d54f889 took 2368 s and 11882 s of user time
+(198 CPU-minutes) with `iq_wake` at every corner: 1065, 1267 and 1157 s,
+and `iq_powerdown` 579 s.
 
 The CI run at 0435175, on the core with one RF device a side, took 2082 s
 and 172 CPU-minutes. The six unit devices and resistors a side added in
@@ -313,7 +369,7 @@ the design notes). Every other figure of the two runs is the same.
 | `measure/` | post-processing of the benches and the command benches (model, flow, sequencer, drift), in Python |
 | `layout/` | the script that draws the Gilbert core, the finger merge of its extraction, our own rule checks and the picture script |
 | `crossings/` | the corners and configurations of `make crossings` |
-| `sweeps/` | the configuration of `make two_tone` and the script of `make decomposition` |
-| `signoff/` | the sign-off configurations, the specification's limits and the pending list |
+| `sweeps/` | the configurations of `make two_tone` and `make pair_corners` and the script of `make decomposition` |
+| `signoff/` | the sign-off configurations, the macro's circuit that they share with `make pair_corners` (`mixer.circuit.toml`), the specification's limits and the pending list |
 | `tests/` | unit tests of `measure/`, their inputs in `tests/cases/`, and planted faults |
 | `doc/` | the datasheet with its curves and their script, design notes, the design review table and the crossings record |
