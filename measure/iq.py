@@ -10,7 +10,7 @@ import numpy as np
 from .common import IF_HZ, LO_HZ, main_guard, report, run_folder, supply
 from .convert import WINDOW, conversion, conversion_gain
 from .wake import GAIN_WINDOW_START, PHASES, run_vce, wake_figures
-from .waveform import MeasurementError, read_wrdata, tone
+from .waveform import MeasurementError, read_wrdata, tone, wrap_degrees
 
 CORE_COLUMNS = ["vifi", "vifq", "vrf"]
 PHASE_COLUMNS = CORE_COLUMNS + ["vlo"]
@@ -69,10 +69,6 @@ def quadrature(record, start, window):
         "imbalance_db": abs(gains["i"] - gains["q"]),
         "phase_error_deg": abs(deviation),
     }
-
-
-def wrap_degrees(angle):
-    return (angle + 180.0) % 360.0 - 180.0
 
 
 def worst_over_phase(values):

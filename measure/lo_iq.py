@@ -6,7 +6,7 @@ import os
 import numpy as np
 
 from .common import LO_HZ, main_guard, report, run_folder
-from .waveform import MeasurementError, mean, read_wrdata, tone
+from .waveform import MeasurementError, mean, read_wrdata, tone, wrap_degrees
 
 COLUMNS = ["source", "pins", "split", "lo_i", "lo_q", "supply", "stage_i", "stage_q"]
 VCE_DEVICES = ["xqa_i_p", "xqa_i_n", "xqc_i_p", "xqc_i_n", "xqa_q_p", "xqa_q_n", "xqc_q_p", "xqc_q_n",
@@ -24,10 +24,6 @@ BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 def window():
     return WINDOW_START, WINDOW_START + WINDOW_PERIODS / LO_HZ
-
-
-def wrap_degrees(angle):
-    return (angle + 180.0) % 360.0 - 180.0
 
 
 def phasor(record, name, harmonic=1):

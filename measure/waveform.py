@@ -67,6 +67,11 @@ def tone(time, value, frequency, start, stop, step=2.5e-12):
     return abs(phasor), float(np.angle(phasor))
 
 
+def wrap_degrees(angle):
+    """An angle in degrees wrapped into -180..180."""
+    return (angle + 180.0) % 360.0 - 180.0
+
+
 def mean(time, value, start, stop):
     """Time average over a window, by trapezoids on the simulator's own points."""
     check_window(time, start, stop)
