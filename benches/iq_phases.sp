@@ -6,23 +6,11 @@ iq_phases: the iq_core circuit three times, with the LO third harmonic at 0, 120
 .control
 set num_threads=1
 save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(rf_p) v(rf_n) v(lo_s_p) v(lo_s_n)
-
-* harmonic at 0 degrees
-alterparam lo_h3_phase=0
-reset
-tran 2p 70n 0 10p
-wrdata iq_phases_0.dat v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n) v(rf_p)-v(rf_n) v(lo_s_p)-v(lo_s_n)
-
-* harmonic at 120 degrees
-alterparam lo_h3_phase=120
-reset
-tran 2p 70n 0 10p
-wrdata iq_phases_120.dat v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n) v(rf_p)-v(rf_n) v(lo_s_p)-v(lo_s_n)
-
-* harmonic at 240 degrees
-alterparam lo_h3_phase=240
-reset
-tran 2p 70n 0 10p
-wrdata iq_phases_240.dat v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n) v(rf_p)-v(rf_n) v(lo_s_p)-v(lo_s_n)
+foreach phase 0 120 240
+  alterparam lo_h3_phase=$phase
+  reset
+  tran 2p 70n 0 10p
+  wrdata iq_phases_{$phase}.dat v(ifi_p)-v(ifi_n) v(ifq_p)-v(ifq_n) v(rf_p)-v(rf_n) v(lo_s_p)-v(lo_s_n)
+end
 .endc
 .end
