@@ -597,8 +597,9 @@ The pair's corners outside CI
    iq_active_current, a tt row, was judged at fast (16.47 mA against
    15 mA), the command exited 1 and make stopped before ``iq_powerdown``.
    ``sweeps/pair_corners.toml`` now takes the macro's circuit from
-   ``signoff/mixer.circuit.toml``, which ``signoff/mixer.toml`` includes
-   too, with the locked limits and its own ``iq_wake`` bench, so it judges
+   ``signoff/mixer.circuit.toml`` (the cells, the extraction, the spice
+   includes and the ``iq_wake`` bench), which ``signoff/mixer.toml``
+   includes too, with the locked limits, so it judges
    only its own rows.
 
 Harmonic phase of the nominal rows

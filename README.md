@@ -370,6 +370,6 @@ the design notes). Every other figure of the two runs is the same.
 | `layout/` | the script that draws the Gilbert core, the finger merge of its extraction, our own rule checks and the picture script |
 | `crossings/` | the corners and configurations of `make crossings` |
 | `sweeps/` | the configurations of `make two_tone` and `make pair_corners` and the script of `make decomposition` |
-| `signoff/` | the sign-off configurations, the macro's circuit that they share with `make pair_corners` (`mixer.circuit.toml`), the specification's limits and the pending list |
+| `signoff/` | the sign-off configurations, the macro's circuit and the pair's whole-circuit bench that they share with `make pair_corners` (`mixer.circuit.toml`), the specification's limits and the pending list |
 | `tests/` | unit tests of `measure/`, their inputs in `tests/cases/`, and planted faults |
 | `doc/` | the datasheet with its curves and their script, design notes, the design review table and the crossings record |
