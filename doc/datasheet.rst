@@ -192,7 +192,7 @@ source column says whether it comes from the extracted layout of the
 Gilbert core (inside the schematics of the other blocks), from the
 schematic, from the Verilog-A model or from the routed sequencer, and names
 the bench that made it. Unless a figure says otherwise, it comes from the
-CI run of ``.ci/run`` at commit 91ac5e8 on a clean clone (every single-mixer figure equals that of the CI run at d54f889). The RF and LO are driven from
+CI run of ``.ci/run`` at commit ebce274 on a clean clone (every single-mixer figure equals that of the CI run at d54f889). The RF and LO are driven from
 100 ohm differential sources, the LO at 2.42 GHz and 0 dBm, the RF at
 2.44 GHz and -30 dBm, into the rated IF load. Limits are the
 specification's. A dash means the figure was not taken at that corner.

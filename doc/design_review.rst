@@ -281,7 +281,7 @@ decks (the extracted core, every other block as schematic).
      - ``iq_wake`` idda_ma at tt: 13.47 mA, of which ``lo_buffer_iq``
        draws 4.06 mA (``lo_iq`` at tt). Since the first CML stages run at
        0.45 mA (finding 20), the LO buffer draws 4.39 mA and the pair
-       13.80 mA at tt (CI at 91ac5e8).
+       13.80 mA at tt (CI at ebce274).
    * - 15
      - A whole pair run is about twice a ``wake`` run, so the cold
        high-supply ``wake`` run and three pair runs would take CI past its
@@ -302,7 +302,7 @@ decks (the extracted core, every other block as schematic).
 Findings of the review of the built pair and of its matching plan
 -----------------------------------------------------------------
 
-Figures in this table are from the CI run at 91ac5e8 unless a row names
+Figures in this table are from the CI run at ebce274 unless a row names
 another run. ``make decomposition`` and the crossings are outside CI and
 are recorded in the design notes and in ``doc/crossings.rst``.
 
@@ -413,7 +413,7 @@ are recorded in the design notes and in ``doc/crossings.rst``.
        242 CPU-minutes, so ``iq_wake`` at slow and fast and
        ``iq_powerdown`` run in ``make pair_corners``, outside CI, with
        rows of their own.
-     - ``iq_phases`` took 77 to 115 s a run in CI, with the three harmonic
-       phases in one deck. CI took 2214 s and 171 CPU-minutes.
+     - ``iq_phases`` took 71 to 112 s a run in CI, with the three harmonic
+       phases in one deck. CI took 2140 s and 164 CPU-minutes.
        ``make pair_corners`` on the cells of 91ac5e8: every row met,
        ``iq_wake`` 1132 and 1057 s at slow and fast, ``iq_powerdown`` 471 s.

@@ -56,7 +56,7 @@ the schematics of the other blocks, simulated in ngspice 45 with the kit
 models, junction areas and estimated wire loads between the blocks. The
 iip3 and model_gain rows come from the Verilog-A model, whose parameters the
 `model` bench takes from block runs at the same corner. "CI" is the run of
-`.ci/run` on a clean clone at commit 91ac5e8 on 2026-12-26, with an empty
+`.ci/run` on a clean clone at commit ebce274 on 2026-12-26, with an empty
 HOME. It ended SIGNOFF PASS for both `signoff/gilbert_core.toml` and
 `signoff/mixer.toml` (45 of 45 items), caught every planted fault (one in
 the core's configuration, five in the macro's), and ran with the pending
@@ -283,30 +283,34 @@ and `DECOMPOSITION_JOBS` default to tt, 10, all and 3.
 
 ### Run time
 
-The CI run at 91ac5e8 took 2214 s of wall time on the 8-core machine and
-10274 s of user CPU time (171 CPU-minutes, against the budget of 200 that
+The CI run at ebce274 took 2140 s of wall time on the 8-core machine and
+9819 s of user CPU time (164 CPU-minutes, against the budget of 200 that
 lets CI land within 120 minutes on two cores), read by `/usr/bin/time`
-around `.ci/run` with nothing else running. That is 414 s over the
-30-minute aim. The pole of the wall time is the pair's `iq_wake` run at tt,
-which started once most of the single mixer's runs had freed the cores,
-and the five planted faults after it (286 s).
+around `.ci/run` with nothing else running. That is 340 s over the
+30-minute aim. The pole of the wall time is the pair's `iq_wake` run at
+tt, which started 15 minutes in, once most of the single mixer's runs had
+freed the cores, and the five planted faults after it (286 s). The CI run
+at 91ac5e8, on the same circuits before three clean-ups of the code and
+configuration (one angle-wrapping helper, a loop in the `iq_phases` deck,
+one definition of the `iq_wake` bench), took 2214 s and 10274 s
+(171 CPU-minutes) and read every figure the same.
 
 Single-thread run times in that run, from the run folders' file times
 while the other runs shared the machine:
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
-| `calibrate` | 10 mismatch samples at tt | 378 to 460 |
-| `wake` | tt, slow, fast | 656, 746, 669 |
-| `wake_steps` | slow at 3.6 V | 233 |
-| `powerdown` | fast | 243 |
-| `iq_wake` | tt | 947 |
-| `iq_phases` | tt, slow, fast, each at 0 dBm and -3 dBm of LO, three harmonic phases a run | 77 to 115 |
-| `iq_core` | 10 samples at tt, 5 at slow and 5 at fast | 24 to 40 |
-| `model` | tt, slow, fast | 59 to 69 |
-| `drift` | 10 mismatch samples at tt | 52 to 60 |
-| `flow` | both widths, two threads each | 127 |
-| `lo_iq` | tt, slow, fast | 13 to 17 |
+| `calibrate` | 10 mismatch samples at tt | 372 to 417 |
+| `wake` | tt, slow, fast | 622, 729, 613 |
+| `wake_steps` | slow at 3.6 V | 226 |
+| `powerdown` | fast | 240 |
+| `iq_wake` | tt | 940 |
+| `iq_phases` | tt, slow, fast, each at 0 dBm and -3 dBm of LO, three harmonic phases a run | 71 to 112 |
+| `iq_core` | 10 samples at tt, 5 at slow and 5 at fast | 24 to 43 |
+| `model` | tt, slow, fast | 59 to 73 |
+| `drift` | 10 mismatch samples at tt | 52 to 58 |
+| `flow` | both widths, two threads each | 123 |
+| `lo_iq` | tt, slow, fast | 12 to 17 |
 
 The first CI run of the matching work, at e5a4f6d, ended SIGNOFF PASS for
 both configurations but took 2663 s and 14501 s of user time
