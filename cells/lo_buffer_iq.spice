@@ -31,8 +31,11 @@ xr_i_p split_p i_p vss rppd w=4u l=7.575u ; 509 ohm, 4 um wide for matching
 xr_i_n split_n i_n vss rppd w=4u l=7.575u
 xc_i_p i_p lo_bias cap_cmim w=9.23u l=9.23u ; 129 fF
 xc_i_n i_n lo_bias cap_cmim w=9.23u l=9.23u
-xc_q_p split_p q_p cap_cmim w=9.23u l=9.23u ; as xc_i_p
-xc_q_n split_n q_n cap_cmim w=9.23u l=9.23u
+* The Q series capacitors are turned, top plate (PLUS) on the Q output, so that their Metal5 bottom plates,
+* about 1 fF to the substrate each, sit on the split nodes and not on q_p and q_n: i and q then carry the same
+* plate, a top plate each.
+xc_q_p q_p split_p cap_cmim w=9.23u l=9.23u ; as xc_i_p
+xc_q_n q_n split_n cap_cmim w=9.23u l=9.23u
 xr_q_p q_p lo_bias vss rppd w=4u l=7.575u ; as xr_i_p
 xr_q_n q_n lo_bias vss rppd w=4u l=7.575u
 
