@@ -13,8 +13,8 @@ xrt_n lo_in_n lo_bias vss rppd w=4u l=1.185u
 * LO bias: 0.3 V below vdda
 xr_leg vdda lo_bias vss rppd w=4u l=9.2u ; 600 ohm at 0.5 mA, charges the coupling caps within a fast ramp
 xc_bias lo_bias vss cap_cmim w=25u l=25u ; common-mode decoupling
-xm_leg_ref leg_bias leg_bias vss vss sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 20 uA reference
-xm_leg lo_bias leg_bias vss vss sg13_hv_nmos w=100u l=2u ng=50 as=20.4p ad=20p ps=141u pd=140u ; 1:25, 0.5 mA
+xm_leg_ref leg_bias leg_bias vss vss sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; 20 uA reference
+xm_leg lo_bias leg_bias vss vss sg13_hv_nmos w=100u l=2u ng=50 as=20.8p ad=19.6p ps=132.8u pd=123.6u ; 1:25, 0.5 mA
 
 * two-pole low-pass ahead of the split
 * A single RC pole cannot take the third harmonic down 10 dB against the fundamental, so there are two.
@@ -53,8 +53,8 @@ xc_qb_p qb_p lo_bias cap_cmim w=6.02u l=6.02u
 xc_qb_n qb_n lo_bias cap_cmim w=6.02u l=6.02u
 
 * mirror references
-xm_cml_ref cml_bias cml_bias vss vss sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 25 uA reference
-xm_ef_ref ef_bias ef_bias vss vss sg13_hv_nmos w=5u l=1u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u ; 50 uA reference
+xm_cml_ref cml_bias cml_bias vss vss sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; 25 uA reference
+xm_ef_ref ef_bias ef_bias vss vss sg13_hv_nmos w=5u l=1u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u ; 50 uA reference
 
 * I channel, first CML stage
 * The filtered LO is under 0.1 V differential here, too little to limit at slow, so this stage amplifies it first.
@@ -62,14 +62,14 @@ xra_i_p vdda amp_i_p vss rppd w=2u l=2.816u ; 400 ohm, less delay spread behind 
 xra_i_n vdda amp_i_n vss rppd w=2u l=2.816u
 xqa_i_p amp_i_n ib_p amp_i_tail vss npn13G2 Nx=1 ; 0.225 mA a side
 xqa_i_n amp_i_p ib_n amp_i_tail vss npn13G2 Nx=1
-xma_i_tail amp_i_tail cml_bias vss vss sg13_hv_nmos w=72u l=1u ng=36 as=14.28p ad=13.68p ps=90.3u pd=85.7u ; 1:18, 0.45 mA
+xma_i_tail amp_i_tail cml_bias vss vss sg13_hv_nmos w=72u l=1u ng=36 as=14.88p ad=13.68p ps=94.88u pd=85.68u ; 1:18, 0.45 mA
 
 * I channel, limiting stage
 xrc_i_p vdda cml_i_p vss rppd w=2u l=3.74u ; 520 ohm, 0.26 V swing at 0.5 mA
 xrc_i_n vdda cml_i_n vss rppd w=2u l=3.74u
 xqc_i_p cml_i_n amp_i_p cml_i_tail vss npn13G2 Nx=1 ; 0.25 mA a side
 xqc_i_n cml_i_p amp_i_n cml_i_tail vss npn13G2 Nx=1
-xmc_i_tail cml_i_tail cml_bias vss vss sg13_hv_nmos w=80u l=1u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u ; 1:20, 0.5 mA
+xmc_i_tail cml_i_tail cml_bias vss vss sg13_hv_nmos w=80u l=1u ng=40 as=16.4p ad=15.2p ps=104.4u pd=95.2u ; 1:20, 0.5 mA
 
 * Q channel, first CML stage
 * The high-pass branch leads by 90 degrees, so its inputs are crossed here and Q lags I.
@@ -77,24 +77,24 @@ xra_q_p vdda amp_q_p vss rppd w=2u l=2.816u ; as xra_i_p
 xra_q_n vdda amp_q_n vss rppd w=2u l=2.816u
 xqa_q_p amp_q_n qb_n amp_q_tail vss npn13G2 Nx=1 ; as xqa_i_p
 xqa_q_n amp_q_p qb_p amp_q_tail vss npn13G2 Nx=1
-xma_q_tail amp_q_tail cml_bias vss vss sg13_hv_nmos w=72u l=1u ng=36 as=14.28p ad=13.68p ps=90.3u pd=85.7u ; as xma_i_tail
+xma_q_tail amp_q_tail cml_bias vss vss sg13_hv_nmos w=72u l=1u ng=36 as=14.88p ad=13.68p ps=94.88u pd=85.68u ; as xma_i_tail
 
 * Q channel, limiting stage
 xrc_q_p vdda cml_q_p vss rppd w=2u l=3.74u ; as xrc_i_p
 xrc_q_n vdda cml_q_n vss rppd w=2u l=3.74u
 xqc_q_p cml_q_n amp_q_p cml_q_tail vss npn13G2 Nx=1 ; as xqc_i_p
 xqc_q_n cml_q_p amp_q_n cml_q_tail vss npn13G2 Nx=1
-xmc_q_tail cml_q_tail cml_bias vss vss sg13_hv_nmos w=80u l=1u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u ; as xmc_i_tail
+xmc_q_tail cml_q_tail cml_bias vss vss sg13_hv_nmos w=80u l=1u ng=40 as=16.4p ad=15.2p ps=104.4u pd=95.2u ; as xmc_i_tail
 
 * emitter followers
 xq_ef_i_p vdda cml_i_p lobi_p vss npn13G2 Nx=2 ; 0.4 mA, from the quad's switching at slow
 xq_ef_i_n vdda cml_i_n lobi_n vss npn13G2 Nx=2
 xq_ef_q_p vdda cml_q_p lobq_p vss npn13G2 Nx=2
 xq_ef_q_n vdda cml_q_n lobq_n vss npn13G2 Nx=2
-xm_ef_i_p lobi_p ef_bias vss vss sg13_hv_nmos w=40u l=1u ng=16 as=8.35p ad=7.6p ps=51.7u pd=46.1u ; 1:8, 0.4 mA
-xm_ef_i_n lobi_n ef_bias vss vss sg13_hv_nmos w=40u l=1u ng=16 as=8.35p ad=7.6p ps=51.7u pd=46.1u
-xm_ef_q_p lobq_p ef_bias vss vss sg13_hv_nmos w=40u l=1u ng=16 as=8.35p ad=7.6p ps=51.7u pd=46.1u
-xm_ef_q_n lobq_n ef_bias vss vss sg13_hv_nmos w=40u l=1u ng=16 as=8.35p ad=7.6p ps=51.7u pd=46.1u
+xm_ef_i_p lobi_p ef_bias vss vss sg13_hv_nmos w=40u l=1u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u ; 1:8, 0.4 mA
+xm_ef_i_n lobi_n ef_bias vss vss sg13_hv_nmos w=40u l=1u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
+xm_ef_q_p lobq_p ef_bias vss vss sg13_hv_nmos w=40u l=1u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
+xm_ef_q_n lobq_n ef_bias vss vss sg13_hv_nmos w=40u l=1u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
 
 * quad base pull-ups and keep-alive sinks
 * As in lo_buffer, the pull-ups hold the quad bases near vdda while the followers are off,
@@ -103,8 +103,8 @@ xr_up_i_p vdda lobi_p vss rppd w=1u l=77u ; 20 kohm, 0.15 V lag on a 40 ns ramp
 xr_up_i_n vdda lobi_n vss rppd w=1u l=77u
 xr_up_q_p vdda lobq_p vss rppd w=1u l=77u
 xr_up_q_n vdda lobq_n vss rppd w=1u l=77u
-xm_keep_i_p lobi_p leg_bias vss vss sg13_hv_nmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u ; 1:1.25, 25 uA
-xm_keep_i_n lobi_n leg_bias vss vss sg13_hv_nmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u
-xm_keep_q_p lobq_p leg_bias vss vss sg13_hv_nmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u
-xm_keep_q_n lobq_n leg_bias vss vss sg13_hv_nmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u
+xm_keep_i_p lobi_p leg_bias vss vss sg13_hv_nmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; 1:1.25, 25 uA
+xm_keep_i_n lobi_n leg_bias vss vss sg13_hv_nmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+xm_keep_q_p lobq_p leg_bias vss vss sg13_hv_nmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+xm_keep_q_n lobq_n leg_bias vss vss sg13_hv_nmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 .ends lo_buffer_iq
