@@ -21,6 +21,7 @@ METALS = {
     "TopMetal2": (134, 0),
 }
 
+LAYOUT_SUFFIXES = (".gds", ".gds.gz", ".oas")
 TIE_REACH = 20.0
 CIRCLE_POINTS = 64
 PLACES_SHOWN = 5
@@ -195,35 +196,58 @@ def describe(violation):
     return f"{violation.rule}: {violation.layer} space {violation.value:.3f} um at {violation.place}"
 
 
+def blocks(args):
+    """Layout paths from the command line, each with the top cell named after it, if any."""
+    named = []
+    for arg in args:
+        if arg.lower().endswith(LAYOUT_SUFFIXES):
+            named.append([arg, None])
+        elif named and named[-1][1] is None:
+            named[-1][1] = arg
+        else:
+            raise RuleCheckError(f"{arg} follows no layout file (one ending in {', '.join(LAYOUT_SUFFIXES)})")
+    return named
+
+
+def check(path, top):
+    layout, cell = load(path, top)
+    nplus, ties = latchup_layers(layout, cell)
+    return {"cell": cell.name, "latchup": lu_b(layout, cell.name), "metal": wide_metal(layout, cell.name),
+            "nplus": nplus.count(), "ties": ties.count()}
+
+
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
-    if len(args) not in (1, 2):
-        print("usage: python3 -m layout.check_rules GDS [TOPCELL]", file=sys.stderr)
+    if not args:
+        print("usage: python3 -m layout.check_rules GDS [TOPCELL] [GDS [TOPCELL] ...]", file=sys.stderr)
         return 2
     try:
-        layout, cell = load(*args)
-        latchup = lu_b(layout, cell.name)
-        metal = wide_metal(layout, cell.name)
+        results = [check(path, top) for path, top in blocks(args)]
     except RuleCheckError as error:
         print(f"check_rules: {error}", file=sys.stderr)
         return 1
 
-    # Figures
+    # Figures, summed over the blocks
+    latchup = [v for result in results for v in result["latchup"]]
+    metal = [v for result in results for v in result["metal"]]
     print(f"lu_b_violations = {len(latchup)}")
     for rule in SPACING_RULES:
         print(f"{figure_name(rule.name)} = {sum(v.rule == rule.name for v in metal)}")
     print(f"wide_metal_violations = {len(metal)}")
 
-    nplus, ties = latchup_layers(layout, cell)
-    print(f"LU.b: {nplus.count()} N+ areas outside NWell, {ties.count()} substrate ties")
+    for result in results:
+        print(f"{result['cell']}: {len(result['latchup'])} LU.b and {len(result['metal'])} wide-metal violations; "
+              f"{result['nplus']} N+ areas outside NWell, {result['ties']} substrate ties")
 
-    # First places of each rule
-    for name in ["LU.b"] + [rule.name for rule in SPACING_RULES]:
-        found = [v for v in latchup + metal if v.rule == name]
-        for violation in found[:PLACES_SHOWN]:
-            print(describe(violation))
-        if len(found) > PLACES_SHOWN:
-            print(f"{name}: {len(found) - PLACES_SHOWN} more places")
+    # First places of each rule, block by block
+    for result in results:
+        found_here = result["latchup"] + result["metal"]
+        for name in ["LU.b"] + [rule.name for rule in SPACING_RULES]:
+            found = [v for v in found_here if v.rule == name]
+            for violation in found[:PLACES_SHOWN]:
+                print(f"{result['cell']}: {describe(violation)}")
+            if len(found) > PLACES_SHOWN:
+                print(f"{result['cell']}: {name}: {len(found) - PLACES_SHOWN} more places")
     return 0
 
 

@@ -226,3 +226,27 @@ def test_command_prints_every_figure(tmp_path):
     assert figures["tm2_br_violations"] == "0"
     assert figures["wide_metal_violations"] == "1"
     assert "LU.b: N+ at (25,0;26,1)" in run.stdout
+
+
+def test_command_sums_the_figures_of_two_blocks(tmp_path):
+    first = write(layout_of(*tie(), (ACTIV, (25, 0, 26, 1)), (METAL1, (0, 3, 0.4, 6)), (METAL1, (0.6, 3, 0.8, 6))),
+                  tmp_path / "first.gds")
+    second = layout_of(*tie(), (METALN[0], (0, 3, 0.5, 6)), (METALN[0], (0.7, 3, 0.9, 6)))
+    second.rename_cell(second.cell("top").cell_index(), "second")
+    second = write(second, tmp_path / "second.gds")
+    run = subprocess.run([sys.executable, "-m", "layout.check_rules", str(first), "top", str(second)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    figures = dict(re.findall(r"^(\w+) = (\d+)$", run.stdout, re.MULTILINE))
+    assert figures["lu_b_violations"] == "1"
+    assert figures["m1_e_violations"] == "1"
+    assert figures["m2_e_violations"] == "1"
+    assert figures["wide_metal_violations"] == "2"
+    assert re.search(r"^top: 1 LU.b and 1 wide-metal violations;", run.stdout, re.MULTILINE)
+    assert re.search(r"^second: 0 LU.b and 1 wide-metal violations;", run.stdout, re.MULTILINE)
+
+
+def test_a_top_cell_name_needs_a_layout_before_it(tmp_path):
+    path = write(layout_of(*tie()), tmp_path / "tie.gds")
+    assert check_rules.main(["top", str(path)]) != 0
+    assert check_rules.main([str(path), "top", "other"]) != 0
