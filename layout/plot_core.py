@@ -1,4 +1,4 @@
-"""Picture of the drawn Gilbert core for the datasheet."""
+"""Picture of a drawn block for the datasheet."""
 
 import os
 import sys
@@ -6,8 +6,9 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-LAYOUT = Path("build/layout/gilbert_core.gds")
-PICTURE = Path("doc/img/gilbert_core.png")
+CELL = sys.argv[1] if len(sys.argv) > 1 else "gilbert_core"
+LAYOUT = Path(f"build/layout/{CELL}.gds")
+PICTURE = Path(f"doc/img/{CELL}.png")
 PROPERTIES = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 HEIGHT = 800
 
@@ -19,6 +20,9 @@ if not LAYOUT.exists():
 
 view = lay.LayoutView()
 view.load_layout(str(LAYOUT), True)
+if view.active_cellview().layout().cell(CELL) is None:
+    sys.exit(f"no cell {CELL} in {LAYOUT}")
+view.active_cellview().cell_name = CELL
 view.load_layer_props(str(PROPERTIES))
 view.max_hier_levels = 20
 for layer in view.each_layer():
