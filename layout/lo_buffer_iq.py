@@ -680,7 +680,8 @@ sides = {"p": mirrored(lo_input, True, {"lo": "lo_p", "lo_in": "lo_in_p"}, True,
          "n": mirrored(lo_input, False, {"lo": "lo_n", "lo_in": "lo_in_n"}, False, bias_bus)}
 split_base = low_pass_caps(sides["p"]["poles"]) + GAP
 
-halves = {"i": mirrored(split_half, True, I_SPLIT, split_base), "q": mirrored(split_half, False, Q_SPLIT, split_base)}
+halves = {"i": mirrored(split_half, True, I_SPLIT, split_base),
+          "q": mirrored(split_half, False, Q_SPLIT, split_base)}
 tracks = {name: db.DBox(-track.right, track.bottom, track.right, track.top)
           for name, track in halves["q"]["tracks"].items()}
 for side, x in (("p", -LO_IN_X), ("n", LO_IN_X)):
