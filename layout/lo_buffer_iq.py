@@ -13,7 +13,7 @@ import klayout.db as db  # noqa: E402
 
 OUTPUT = Path("build/layout/lo_buffer_iq.gds")
 
-# layers; metal 6 is TopMetal1, the MIM top plate
+# layers, TopMetal1 as metal 6
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
@@ -104,7 +104,6 @@ REFERENCE_GAP = 1.6
 SINK_X = 65.5
 KEEP_GAP = 2.4
 PULL_UP_X = 8.0
-POLE_X = 12.0
 TERMINATION_X = 20.0
 COUPLING_X = 1.4
 LO_IN_X = 12.0
@@ -356,7 +355,7 @@ def split_half(nets, base):
         cut_array(VIA[2], crossing(stub, tracks[series_net]))
         node = terminal_pad(first["top"], x, True, 6)
 
-        # split capacitor, bottom plate down to its track
+        # split capacitor
         plate = capacitor(SPLIT_CAP, x, node.top + PLATE_GAP + PLATE_OVER_MIM)["bottom"]
         tab = rect(METAL[5], plate.right, plate.bottom, plate.right + TAB, plate.bottom + TAB_HEIGHT)
         stripe = rect(METAL[4], tab.left, base, tab.right, tab.top)
@@ -369,7 +368,7 @@ def split_half(nets, base):
         strip = bar(METAL[6], x, node.bottom, lower.top, STRIP)
         branch = terminal_pad(second["top"], x, True, 6)
 
-        # branch capacitor, bottom plate up to the lo_bias track above
+        # branch capacitor
         plate = capacitor(BRANCH_CAP, x, branch.top + PLATE_GAP + PLATE_OVER_MIM)["bottom"]
         tab = rect(METAL[5], plate.right, plate.top - TAB_HEIGHT, plate.right + TAB, plate.top)
         cut_array(VIA[4], tab)
@@ -384,7 +383,7 @@ def split_half(nets, base):
             label(6, nets["node"][side], crossing(strip, node))
             label(6, nets["branch"][side], crossing(upper_strip, branch))
         else:
-            # dummies: each resistor shorted by a Metal1 bar, so the whole column sits on lo_bias
+            # The dummy resistors are shorted by a Metal1 bar, so the whole column sits on lo_bias and LVS drops it.
             for part in (first, second):
                 rect(METAL[1], x + PAD_WIDTH / 2 - TIE_BAR, part["bottom"].bottom, x + PAD_WIDTH / 2,
                      part["top"].top)
@@ -413,7 +412,7 @@ def channel(nets, inputs, y):
         landing = base_landing(device)
         bar(METAL[2], landing.center().x, inputs[side].bottom, landing.top, STUB)
 
-    # emitter pairs to their tails, follower emitters out
+    # emitter risers
     risers = {}
     for name, pair, x in (("amp_tail", devices[0:2], AMP_RISER_X), ("cml_tail", devices[2:4], CML_RISER_X)):
         join = rect(METAL[2], pair[0]["e"].right, pair[0]["e"].bottom, pair[1]["e"].left, pair[0]["e"].top)
@@ -426,7 +425,7 @@ def channel(nets, inputs, y):
         risers[name] = db.DBox(x - STUB / 2, emitter.bottom, x + STUB / 2, emitter.top)
         via_stack(risers[name], 2, 4)
 
-    # collectors to loads, and on to the next stage's base
+    # collectors, loads and levels
     level_bottom = max(d["box"].top for d in devices) + LEVEL_GAP
     load_y = level_bottom + 4 * LEVEL_PITCH + GAP
     loads = []
@@ -447,7 +446,7 @@ def channel(nets, inputs, y):
         foot = rect(METAL[2], drop_x - LEVEL / 2, base.bottom, base.right, base.top)
         cut_array(VIA[2], db.DBox(drop_x - LEVEL / 2, foot.bottom, drop_x + LEVEL / 2, foot.top))
 
-    # vdda bus over the loads, follower collectors straight up to it
+    # vdda bus
     vdda = rect(METAL[2], 0, max(load["top"].top for load in loads) + GAP,
                 EDGE_X, max(load["top"].top for load in loads) + GAP + SUPPLY_STRAP)
     label(2, "vdda", db.DBox(EDGE_X - 1, vdda.bottom, EDGE_X, vdda.top))
@@ -459,7 +458,7 @@ def channel(nets, inputs, y):
         landing = collector_landing(device)
         bar(METAL[2], landing.center().x, landing.bottom, vdda.top, STUB)
 
-    # sinks: tails, follower sinks and keep-alive sinks in facing rows between two vss buses
+    # sink band
     lower_bus = rect(METAL[1], 0, vdda.top + GAP, EDGE_X, vdda.top + GAP + SUPPLY_STRAP)
     rows_y = lower_bus.top + GAP
     upper_y = rows_y + max(band_height(p) for p in (AMP_TAIL_ROW, CML_TAIL_ROW, SINK, KEEP)) + GAP
@@ -478,7 +477,7 @@ def channel(nets, inputs, y):
     rect(THICK_OXIDE, 0, rows_y - THICK_OXIDE_MARGIN, blocks["keep"]["right"] + THICK_OXIDE_MARGIN,
          max(b["top"] for b in blocks.values()) + THICK_OXIDE_MARGIN)
 
-    # tails and outputs rise on Metal4 to their straps
+    # risers to the sink straps
     landings = (("amp_tail", blocks["amp_tail"]["straps"]), ("cml_tail", blocks["cml_tail"]["straps"]),
                 ("out_p", blocks["sink"]["straps"][:1]), ("out_n", blocks["sink"]["straps"][1:]))
     for name, straps in landings:
@@ -487,7 +486,7 @@ def channel(nets, inputs, y):
             via_stack(db.DBox(riser.left, strap.bottom, riser.right, strap.top), 2, 4)
         bar(METAL[4], riser.center().x, riser.bottom, straps[-1].top, STUB)
 
-    # bias tracks above the sinks
+    # bias tracks
     tracks = {}
     for index, name in enumerate(("cml_bias", "ef_bias", "leg_bias")):
         tracks[name] = row(METAL[3], upper_bus.top + GAP + index * TRACK_PITCH + TRACK / 2, 0, EDGE_X, TRACK)
@@ -497,7 +496,7 @@ def channel(nets, inputs, y):
     gate_riser(blocks["sink"], SINK_X - 1, tracks["ef_bias"])
     gate_riser(blocks["keep"], blocks["keep"]["right"] + 1, tracks["leg_bias"])
 
-    # pull-ups, vdda at the inner end, the output at the outer end
+    # pull-ups
     body = extent("rppd", PULL_UP, GATPOLY)
     y_pull = tracks["leg_bias"].top + GAP + PAD_HEIGHT / 2
     for index, name in enumerate(("out_p", "out_n")):
@@ -516,7 +515,7 @@ def channel(nets, inputs, y):
     via_stack(foot, 2, 4)
     rect(METAL[4], supply.left, vdda.bottom, supply.right, supply.top)
 
-    # outputs up to the block's top edge
+    # output ports
     edge = supply.top + RING_INSET + TIE_WIDTH
     for name in ("out_p", "out_n"):
         riser = risers[name]
@@ -556,7 +555,8 @@ def lo_input(nets, top_plate, bias_bus):
     plate1 = extent("cmim", POLE1_CAP, METAL[5])
     plate2 = extent("cmim", POLE2_CAP, METAL[5])
     split_y = first_pole.center().y + plate1.height() / 2 + PLATE_GAP + plate2.height() / 2
-    split = db.DBox(LO_IN_X - PAD_WIDTH / 2, split_y - PAD_HEIGHT / 2, LO_IN_X + PAD_WIDTH / 2, split_y + PAD_HEIGHT / 2)
+    split = db.DBox(LO_IN_X - PAD_WIDTH / 2, split_y - PAD_HEIGHT / 2,
+                    LO_IN_X + PAD_WIDTH / 2, split_y + PAD_HEIGHT / 2)
     via_stack(split, 1, high)
     bar(METAL[1], LO_IN_X, second["top"].bottom, split.bottom, STUB)
     return {"poles": (first_pole, split)}
@@ -600,7 +600,7 @@ def leg(bias_bus, strap_top):
     via_stack(db.DBox(joiner.left, straps[-1].bottom, joiner.right, straps[-1].top), 3, 4)
     bar(METAL[4], LEG_DRAIN_X, straps[-1].bottom, bias_bus.top, STUB)
 
-    # gates up the left edge to the leg_bias track
+    # gates up the left edge
     x = LEG_GATE_X
     buses = [rect(METAL[1], x - GATE_RISER / 2, b["gate"].bottom, b["gate"].right, b["gate"].top) for b in blocks]
     gates = bar(METAL[2], x, buses[0].bottom, buses[1].top + 2 * GAP, GATE_RISER + 0.1)
@@ -662,7 +662,7 @@ def ring(left, bottom, right, top_edge):
     label(1, "vss", frame[0])
 
 
-# nets of each side; the Q channel is the I channel's mirror image, so its p and n swap after the split
+# The Q channel is drawn as the I channel's mirror image, so its p and n nets swap after the split.
 I_SPLIT = {"series": {"p": "split_p", "n": "split_n"}, "shunt": {"p": "lo_bias", "n": "lo_bias"},
            "node": {"p": "i_p", "n": "i_n"}, "branch": {"p": "ib_p", "n": "ib_n"}}
 Q_SPLIT = {"series": {"p": "lo_bias", "n": "lo_bias"}, "shunt": {"p": "split_p", "n": "split_n"},
@@ -696,8 +696,8 @@ parts = {"i": mirrored(channel, True, I_CHANNEL, halves["i"]["outputs"], stage_y
 band = parts["q"]
 references(band["rows_y"], band["buses"], band["tracks"])
 
-# lo_bias reaches the split's two lo_bias tracks only up this strap, so the I capacitors' and the
-# Q resistors' returns meet on the axis
+# The split's two lo_bias tracks are fed only up this strap, so the I capacitors' and the Q resistors'
+# returns meet on the axis.
 axis = bar(METAL[4], 0, bias_bus.bottom, halves["q"]["top"], STRIP)
 cut_array(VIA[3], crossing(axis, tracks["lo_bias"]))
 
