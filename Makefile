@@ -47,6 +47,7 @@ unit:
 
 signoff: rtl model layout
 	signoff run signoff/gilbert_core.toml
+	signoff run signoff/lo_buffer_iq.toml
 	signoff run $(CONFIG)
 
 test: all unit signoff
@@ -99,13 +100,15 @@ decomposition: layout
 	$(PYTHON) -m sweeps.decompose --corner $(DECOMPOSITION_CORNER) --samples $(DECOMPOSITION_SAMPLES) \
 		--groups $(DECOMPOSITION_GROUPS) --jobs $(DECOMPOSITION_JOBS)
 
-# drawn core, its extraction and the merged netlist that signoff simulates
+# drawn blocks, their extractions and the merged netlists that signoff simulates
 PYTHON_EXE ?= python3
 
 .PHONY: layout
-layout: build/layout/gilbert_core.gds
+layout: build/layout/gilbert_core.gds build/layout/lo_buffer_iq.gds
 	signoff extract -D merged_netlist= signoff/gilbert_core.toml gilbert_core
-	$(PYTHON_EXE) layout/merge_fingers.py
+	$(PYTHON_EXE) layout/merge_fingers.py gilbert_core
+	signoff extract -D merged_netlist= signoff/lo_buffer_iq.toml lo_buffer_iq
+	$(PYTHON_EXE) layout/merge_fingers.py lo_buffer_iq
 
 build/layout/gilbert_core.gds: layout/gilbert_core.py
 	$(PYTHON_EXE) layout/gilbert_core.py

@@ -768,6 +768,31 @@ LO buffer for matching
    with gear at 5 ps). The first stages run at 400 ohm and 0.45 mA, and
    the LO buffer draws 4.39 mA at tt, 0.33 mA more than before.
 
+Block bench of the LO buffer
+   ``lo_phase`` (``benches/lo_buffer_iq.sp``) judges the LO buffer alone
+   in ``signoff/lo_buffer_iq.toml``, fed by ideal 25, 50 and 20 uA into
+   its reference diodes, at the same three harmonic phases and with the
+   same fit as ``iq_phases``. Each follower output carries one quad's LO
+   input and the 20 fF wire. The quad input comes from the base currents
+   of both extracted cores in a ``lo_iq`` run at tt: 45 fF with 44 kohm at
+   2.42 GHz and 2.7 uA of base current a side. The 44 kohm returns through
+   10 pF, so that it draws no bias current. The fit gives -0.066 degree at
+   330 degrees, where ``lo_iq`` reads -0.056 degree. On the schematic the
+   worst phase error is 0.485, 0.715 and 0.641 degree at tt, slow and fast,
+   at harmonic phases of 71, 224 and 99 degrees, so the 330 degrees of
+   ``benches/lo_iq_drive.inc`` is no longer the worst phase at tt.
+
+Merged LO buffer
+   ``layout/merge_fingers.py CELL`` merges both drawn blocks. Each merged
+   device takes the name of the schematic device with its model and nets,
+   so device probes and the decomposition groups still find it; a
+   resistor is matched with its ends either way round. Dummies with every
+   terminal on one net are dropped and counted. Parallel MIM units are
+   merged only where the schematic has one capacitor, into one of their
+   summed area and perimeter, which the kit's model both reads, and a MIM
+   drawn with its plates the other way round keeps Magic's name, so that
+   LVS refuses it.
+
 Quadrature trim
    Every row holds without a trim, but three samples at slow exceed the
    1 degree aim (1.09, 1.23 and 1.52 degree in CI), and the limiter stages

@@ -5,12 +5,10 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from .common import IF_HZ, LO_HZ, main_guard, report, run_folder, supply
 from .convert import WINDOW, conversion, conversion_gain
 from .wake import GAIN_WINDOW_START, PHASES, run_vce, wake_figures
-from .waveform import MeasurementError, read_wrdata, tone, wrap_degrees
+from .waveform import MeasurementError, read_wrdata, tone, worst_over_phase, wrap_degrees
 
 CORE_COLUMNS = ["vifi", "vifq", "vrf"]
 PHASE_COLUMNS = CORE_COLUMNS + ["vlo"]
@@ -69,28 +67,6 @@ def quadrature(record, start, window):
         "imbalance_db": abs(gains["i"] - gains["q"]),
         "phase_error_deg": abs(deviation),
     }
-
-
-def worst_over_phase(values):
-    """Largest magnitude of c + a cos(phase) + b sin(phase) through signed values at equally spaced phases.
-
-    values maps each phase in degrees to its value. Returns the magnitude and the phase where it falls.
-    """
-    phases = sorted(values)
-    count = len(phases)
-    if count < 3:
-        raise MeasurementError(f"{count} phases cannot fix a constant and a sinusoid")
-    if any(abs(wrap_degrees(phase - phases[0] - 360.0 * index / count)) > 1e-6
-           for index, phase in enumerate(phases)):
-        raise MeasurementError(f"phases {phases} are not equally spaced over a turn")
-    angles = np.radians(phases)
-    samples = np.array([values[phase] for phase in phases])
-    constant = float(np.mean(samples))
-    cosine = 2.0 / count * float(np.sum(samples * np.cos(angles)))
-    sine = 2.0 / count * float(np.sum(samples * np.sin(angles)))
-    crest = math.degrees(math.atan2(sine, cosine))
-    worst_phase = crest if constant >= 0 else crest + 180.0
-    return abs(constant) + math.hypot(cosine, sine), worst_phase % 360.0
 
 
 def lo_drive(record, start, window):

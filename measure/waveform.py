@@ -1,5 +1,7 @@
 """Reading ngspice wrdata files and coherent tone measurements."""
 
+import math
+
 import numpy as np
 
 
@@ -70,6 +72,28 @@ def tone(time, value, frequency, start, stop, step=2.5e-12):
 def wrap_degrees(angle):
     """An angle in degrees wrapped into -180..180."""
     return (angle + 180.0) % 360.0 - 180.0
+
+
+def worst_over_phase(values):
+    """Largest magnitude of c + a cos(phase) + b sin(phase) through signed values at equally spaced phases.
+
+    values maps each phase in degrees to its value. Returns the magnitude and the phase where it falls.
+    """
+    phases = sorted(values)
+    count = len(phases)
+    if count < 3:
+        raise MeasurementError(f"{count} phases cannot fix a constant and a sinusoid")
+    if any(abs(wrap_degrees(phase - phases[0] - 360.0 * index / count)) > 1e-6
+           for index, phase in enumerate(phases)):
+        raise MeasurementError(f"phases {phases} are not equally spaced over a turn")
+    angles = np.radians(phases)
+    samples = np.array([values[phase] for phase in phases])
+    constant = float(np.mean(samples))
+    cosine = 2.0 / count * float(np.sum(samples * np.cos(angles)))
+    sine = 2.0 / count * float(np.sum(samples * np.sin(angles)))
+    crest = math.degrees(math.atan2(sine, cosine))
+    worst_phase = crest if constant >= 0 else crest + 180.0
+    return abs(constant) + math.hypot(cosine, sine), worst_phase % 360.0
 
 
 def mean(time, value, start, stop):
