@@ -787,7 +787,8 @@ Merged LO buffer
    device takes the name of the schematic device with its model and nets,
    so device probes and the decomposition groups still find it; a
    resistor is matched with its ends either way round. Dummies with every
-   terminal on one net are dropped and counted. Parallel MIM units are
+   terminal but the bulk on one net, such as a resistor tied to lo_bias at
+   both ends, are dropped and counted. Parallel MIM units are
    merged only where the schematic has one capacitor, into one of their
    summed area and perimeter, which the kit's model both reads, and a MIM
    drawn with its plates the other way round keeps Magic's name, so that

@@ -94,19 +94,20 @@ def oriented(device, schematic):
 
 
 def terminals(model):
-    for models, count in ((MOS_MODELS, 4), (NPN_MODELS, 4), (RESISTOR_MODELS, 3), (CAPACITOR_MODELS, 2)):
+    """The number of terminals, and how many of them lead the current (the rest are bulk or substrate)."""
+    for models, count, leading in ((MOS_MODELS, 4, 3), (NPN_MODELS, 4, 3), (RESISTOR_MODELS, 3, 2),
+                                   (CAPACITOR_MODELS, 2, 2)):
         if model in models:
-            return count
-    return None
+            return count, leading
+    raise ParseError(f"no merge rule for model {model!r}")
 
 
 def is_dummy(device):
-    count = terminals(device["model"])
-    if count is None:
-        raise ParseError(f"no merge rule for model {device['model']!r}: {device['line']!r}")
+    """Whether every terminal but the bulk is on one net, as a dummy resistor tied to lo_bias at both ends."""
+    count, leading = terminals(device["model"])
     if len(device["nets"]) != count:
         raise ParseError(f"{device['model']} needs {count} terminals: {device['line']!r}")
-    return len(set(device["nets"])) == 1
+    return len(set(device["nets"][:leading])) == 1
 
 
 def group_key(device, schematic):
@@ -222,7 +223,7 @@ def merge_file(source, target, schematic_path):
     print(f"wrote {target}: {len(devices)} extracted devices merged into {len(merged)}, "
           f"{len(parasitics)} parasitic elements kept")
     if dummies:
-        print(f"dropped {dummies} dummy devices with every terminal on one net")
+        print(f"dropped {dummies} dummy devices with every terminal but the bulk on one net")
     if unmatched:
         print(f"kept as extracted, matching no schematic device by model and nets: {' '.join(unmatched)}")
 

@@ -78,11 +78,11 @@ def test_capacitors_in_parallel_stay_apart_where_the_schematic_has_two(tmp_path)
 
 
 def test_dummies_are_dropped_and_counted(tmp_path, lo_part, capsys):
-    assert not any(set(merge_fingers.instance(line)["nets"]) == {"vss"} for line in lo_part.values())
+    assert not any(len(set(merge_fingers.instance(line)["nets"][:2])) == 1 for line in lo_part.values())
     assert len(lo_part) == 10
     merged(tmp_path, "lo_part_extracted.spice", "lo_part_schematic.spice")
     printed = capsys.readouterr().out
-    assert "dropped 3 dummy devices" in printed
+    assert "dropped 5 dummy devices" in printed
     assert "matching no schematic device by model and nets: X6" in printed
 
 

@@ -5,11 +5,13 @@ X1 i_p ib_p vss rppd l=11.245u w=2u b=0
 X2 ib_p i_p vss rppd l=11.245u w=2u b=0
 X3 split_p lo_bias vss rppd l=1.185u w=4u b=0
 X4 vss vss vss rppd l=7.575u w=4u b=0
+X81 lo_bias lo_bias vss rppd l=11.245u w=4u b=0
 X5 i_p lo_bias cap_cmim l=9.23u w=9.23u
 X6 split_p q_p cap_cmim l=9.23u w=9.23u
 X7 lo_bias vss cap_cmim l=20u w=20u
 X8 lo_bias vss cap_cmim l=15u w=15u
 X9 vss vss cap_cmim l=6.02u w=6.02u
+X82 lo_bias lo_bias cap_cmim l=6.02u w=6.02u
 Xq_ef_i_p vdda cml_i_p lobi_p vss npn13g2 nx=2
 X11 vdda ib_p lobi_p vss npn13g2 nx=1
 X12 vdda ib_p lobi_p vss npn13g2 nx=1
