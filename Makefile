@@ -116,10 +116,10 @@ build/layout/gilbert_core.gds: layout/gilbert_core.py
 build/layout/lo_buffer_iq.gds: layout/lo_buffer_iq.py
 	$(PYTHON_EXE) layout/lo_buffer_iq.py
 
-# committed picture of the drawn core, for the datasheet
-images: build/layout/gilbert_core.gds
+# committed pictures of the drawn blocks, for the datasheet
+images: build/layout/gilbert_core.gds build/layout/lo_buffer_iq.gds
 	$(PYTHON_EXE) layout/plot_core.py
-	$(MAKE) build/layout/lo_buffer_iq.gds && $(PYTHON_EXE) layout/plot_core.py lo_buffer_iq
+	$(PYTHON_EXE) layout/plot_core.py lo_buffer_iq
 
 # the datasheet's curves, from the last sign-off run of the macro
 plots:

@@ -1,6 +1,7 @@
 * LO of the quadrature pair benches, 0 dBm available from 100 ohm differential with its third harmonic at -30 dBc
 
-* lo_h3_phase is the harmonic's phase, in degrees, that moved the I/Q phase most in the LO buffer's block bench at typical.
+* lo_h3_phase is the harmonic's phase, in degrees, for the benches that run one phase. 330 moved the I/Q phase
+* most at tt before the LO buffer was resized for matching; the nominal rows take the worst of three phases.
 * A deck can lower lo_peak after this include for a weaker LO (0.316 V is -3 dBm).
 .param lo_peak=0.447 lo_h3_phase=330
 

@@ -58,8 +58,8 @@ xm_ef_ref ef_bias ef_bias vss vss sg13_hv_nmos w=5u l=1u ng=2 as=1.7p ad=1.7p ps
 
 * I channel, first CML stage
 * The filtered LO is under 0.1 V differential here, too little to limit at slow, so this stage amplifies it first.
-xra_i_p vdda amp_i_p vss rppd w=2u l=2.816u ; 400 ohm, less delay spread behind the limiter's input
-xra_i_n vdda amp_i_n vss rppd w=2u l=2.816u
+xra_i_p vdda amp_i_p vss rppd w=2u l=2.815u ; 400 ohm, less delay spread behind the limiter's input
+xra_i_n vdda amp_i_n vss rppd w=2u l=2.815u
 xqa_i_p amp_i_n ib_p amp_i_tail vss npn13G2 Nx=1 ; 0.225 mA a side
 xqa_i_n amp_i_p ib_n amp_i_tail vss npn13G2 Nx=1
 xma_i_tail amp_i_tail cml_bias vss vss sg13_hv_nmos w=72u l=1u ng=36 as=14.88p ad=13.68p ps=94.88u pd=85.68u ; 1:18, 0.45 mA
@@ -73,8 +73,8 @@ xmc_i_tail cml_i_tail cml_bias vss vss sg13_hv_nmos w=80u l=1u ng=40 as=16.4p ad
 
 * Q channel, first CML stage
 * The high-pass branch leads by 90 degrees, so its inputs are crossed here and Q lags I.
-xra_q_p vdda amp_q_p vss rppd w=2u l=2.816u ; as xra_i_p
-xra_q_n vdda amp_q_n vss rppd w=2u l=2.816u
+xra_q_p vdda amp_q_p vss rppd w=2u l=2.815u ; as xra_i_p
+xra_q_n vdda amp_q_n vss rppd w=2u l=2.815u
 xqa_q_p amp_q_n qb_n amp_q_tail vss npn13G2 Nx=1 ; as xqa_i_p
 xqa_q_n amp_q_p qb_p amp_q_tail vss npn13G2 Nx=1
 xma_q_tail amp_q_tail cml_bias vss vss sg13_hv_nmos w=72u l=1u ng=36 as=14.88p ad=13.68p ps=94.88u pd=85.68u ; as xma_i_tail

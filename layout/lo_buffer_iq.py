@@ -52,7 +52,6 @@ POLE1 = {"w": "4u", "l": "1.44u"}
 POLE1_CAP = {"w": "13.51u", "l": "13.51u"}
 POLE2 = {"w": "4u", "l": "1.23u"}
 POLE2_CAP = {"w": "8.18u", "l": "8.18u"}
-# The schematic's 2.816 um is off the 5 nm grid; drawn 1 nm shorter, 0.04% less resistance.
 AMP_LOAD = {"w": "2u", "l": "2.815u"}
 CML_LOAD = {"w": "2u", "l": "3.74u"}
 PULL_UP = {"w": "1u", "l": "77u"}
