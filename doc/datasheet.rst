@@ -725,8 +725,22 @@ its schematic in LVS and carries 222.3 fF of extracted wiring capacitance
 (``make layout`` and the CI run). The quad is a 2 x 2 common centroid. The
 RF pair's eight units stand in one row below it in the order p n n p p n n
 p, each over its own emitter resistor, so both sides have their centroid
-on the core's axis. The other blocks are schematics with estimated wire
-loads, and the ports of the core are labelled on Metal1 inside it.
+on the core's axis. The ports of the core are labelled on Metal1 inside
+it.
+
+.. image:: img/lo_buffer_iq.png
+   :width: 60%
+
+The pair's LO buffer ``lo_buffer_iq`` is drawn by
+``layout/lo_buffer_iq.py``. It measures 202.1 um by 197.8 um (39964 um2),
+has no error in the kit's DRC deck, matches its schematic in LVS and
+carries 861.3 fF of extracted wiring capacitance (``make layout`` and the
+CI run). The LO input and its 3.7 pF coupling capacitors sit at the bottom
+edge, the low-pass and the RC-CR split on the block's axis, and the two
+channels mirrored about that axis, with the four follower outputs at the
+top edge. The split's I and Q outputs carry 8.61 and 8.71 fF (p and n) and
+the first stages' inputs 7.61 and 7.60 fF, equal in I and Q. The other
+blocks are schematics with estimated wire loads between them.
 
 Behavioural model
 -----------------

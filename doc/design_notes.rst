@@ -768,6 +768,104 @@ LO buffer for matching
    with gear at 5 ps). The first stages run at 400 ohm and 0.45 mA, and
    the LO buffer draws 4.39 mA at tt, 0.33 mA more than before.
 
+Quadrature trim
+   Every row holds without a trim, but three samples at slow exceed the
+   1 degree aim (1.09, 1.23 and 1.52 degree in CI), and the limiter stages
+   set most of that spread. A trim to reach the aim would need a detector
+   on the two LO fundamentals or on the IF, because one that multiplies
+   the limited LO paths reads duty-cycle error as phase (about 6 degrees
+   for a 1 sigma first-stage offset). Its steps must be under 1 fF, below
+   the smallest MIM capacitor the rules allow (about 2 fF, a 0.8 to
+   1.3 degree step on the split), and its search must run beside the
+   offset search, since a 5-bit search after it puts ``ready`` near
+   1050 ns. It gets a design review of its own before it is built.
+
+Two-channel sequencer in Icarus
+   Icarus refused a loop-variable index into a packed two-dimensional
+   trim array on the left of an assignment, so ``trim`` is a flat vector
+   indexed as 6 x channel + bit. The first parameterised RTL also used
+   32-bit index arithmetic, which grew the routed one-channel sequencer
+   from 242 to 255 cells. Indices sized to the trim width gave back a
+   netlist equal to the earlier one.
+
+Drawn LO buffer
+---------------
+
+``lo_buffer_iq`` is drawn by ``layout/lo_buffer_iq.py`` and extracted by
+Magic through ``signoff extract``. Every pair bench simulates its merged
+extraction, while the single mixer keeps the schematic ``lo_buffer``. The
+figures in this section come from ``signoff run signoff/lo_buffer_iq.toml``
+on commit 3d76087, from ``signoff sim`` runs of the pair's benches on the
+same cells, and from *scratch* configurations that swap the extraction for
+the schematic or scale its capacitors.
+
+Floorplan
+   The LO input, the two 3.7 pF coupling capacitors and the bias leg sit
+   at the bottom edge. The two-pole low-pass and the RC-CR split stand on
+   the block's axis above them, and the two channels above the split, with
+   the followers' outputs at the top edge where ``mixer_iq`` meets them.
+   One function draws a split half and one a channel, and each is placed
+   twice, mirrored about the axis. The block is 202.1 um by 197.8 um
+   (39964 um2) and carries 861.3 fF of extracted wiring capacitance. There
+   is unused room beside the split, since the coupling capacitors set the
+   width.
+
+Mirror without a crossing
+   The Q stage takes its inputs crossed in the schematic, so a Q channel
+   drawn as the I channel's mirror image carries the other polarity from
+   the first stage on: the mirror of amp_i_p is amp_q_n, and that of
+   lobi_p is lobq_n. The script names the Q nets that way, so no wire
+   crosses and every I node has a Q twin of the same shape. A twin pair
+   such as lobi_p and lobq_n then sits on opposite sides of the two
+   differential outputs (16.3 fF against 15.2 fF on the other side), which
+   delays both channels by the same half of that difference.
+
+Capacitor plates at the split
+   A cap_cmim's bottom plate (its second pin, on Metal5) carries about
+   1 fF to the substrate, and the schematic first put the Q series
+   capacitors' plates on q_p and q_n (finding 23 of the design review).
+   Those two capacitors are turned, top plate on the Q output, so the
+   split's four outputs each carry one top plate. In the drawn split the
+   resistor faces the resistor and the capacitor the capacitor, so i_p and
+   q_p are each a resistor end, a top plate and the next resistor's end.
+   The extracted capacitance (``node_caps``, parasitic elements only) is:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node
+        - I
+        - Q
+      * - split output, p
+        - 8.6087 fF
+        - 8.6087 fF
+      * - split output, n
+        - 8.7083 fF
+        - 8.7083 fF
+      * - first stage input, p
+        - 7.6115 fF
+        - 7.6115 fF
+      * - first stage input, n
+        - 7.5958 fF
+        - 7.5958 fF
+
+   The twins agree to the 0.1 aF printed. Their neighbours differ: i_p's
+   largest coupling is 1.97 fF to lo_bias and q_p's 1.74 fF to split_p,
+   each to its own capacitor's bottom plate. Both therefore add to the
+   element at the same place in the mirror, the I shunt and the Q series
+   capacitor.
+
+Dummies
+   Each split half has a dummy column at its outer end, drawn like the
+   live ones, with its resistors shorted by a Metal1 bar so that the whole
+   column sits on lo_bias. LVS drops the eight dummies, and so does the
+   finger merge.
+
+Amplifier loads
+   The first stages' 2.816 um loads are off the kit's 5 nm grid, and the
+   DRC flagged the drawn body. They are drawn at 2.815 um, and the
+   schematic now says the same (0.04 % less resistance).
+
 Block bench of the LO buffer
    ``lo_phase`` (``benches/lo_buffer_iq.sp``) judges the LO buffer alone
    in ``signoff/lo_buffer_iq.toml``, fed by ideal 25, 50 and 20 uA into
@@ -794,25 +892,57 @@ Merged LO buffer
    drawn with its plates the other way round keeps Magic's name, so that
    LVS refuses it.
 
-Quadrature trim
-   Every row holds without a trim, but three samples at slow exceed the
-   1 degree aim (1.09, 1.23 and 1.52 degree in CI), and the limiter stages
-   set most of that spread. A trim to reach the aim would need a detector
-   on the two LO fundamentals or on the IF, because one that multiplies
-   the limited LO paths reads duty-cycle error as phase (about 6 degrees
-   for a 1 sigma first-stage offset). Its steps must be under 1 fF, below
-   the smallest MIM capacitor the rules allow (about 2 fF, a 0.8 to
-   1.3 degree step on the split), and its search must run beside the
-   offset search, since a 5-bit search after it puts ``ready`` near
-   1050 ns. It gets a design review of its own before it is built.
+Schematic against extraction
+   The pair's nominal figures (``iq_phases``, worst over the harmonic's
+   phase) with the LO buffer as schematic come from the CI run at
+   ebce274, and with its extraction from ``signoff sim`` runs at 3d76087:
 
-Two-channel sequencer in Icarus
-   Icarus refused a loop-variable index into a packed two-dimensional
-   trim array on the left of an assignment, so ``trim`` is a flat vector
-   indexed as 6 x channel + bit. The first parameterised RTL also used
-   32-bit index arithmetic, which grew the routed one-channel sequencer
-   from 242 to 255 cells. Indices sized to the trim width gave back a
-   netlist equal to the earlier one.
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Imbalance, schematic
+        - extracted
+        - Phase error, schematic
+        - extracted
+      * - tt
+        - 0.0024 dB
+        - 0.0038 dB
+        - 0.605 deg
+        - 0.499 deg
+      * - slow
+        - 0.0059 dB
+        - 0.0126 dB
+        - 0.711 deg
+        - 0.503 deg
+      * - fast
+        - 0.0225 dB
+        - 0.0250 dB
+        - 0.779 deg
+        - 0.723 deg
+
+   The LO buffer's own bench reads 0.485, 0.715 and 0.641 degree on the
+   schematic and 0.438, 0.710 and 0.453 degree on the extraction, at
+   0.013, 0.080 and 0.239 dB against 0.027, 0.113 and 0.275 dB of
+   amplitude ratio at the followers. No imbalance moves by 0.05 dB.
+
+   Only the pair's phase error at slow moves by more than 0.2 degree. Its
+   fit is a constant and a sinusoid in the harmonic's phase, and both
+   change. A *scratch* run with the schematic LO buffer at slow gave
+   -0.251 degree and 0.461 degree of sinusoid, the extraction gives
+   -0.100 and 0.403 degree, and the extraction with every parasitic
+   capacitor at 60 % gives -0.124 and 0.427 degree. The sinusoid, which
+   is the harmonic's share, shrinks as the wiring grows and extrapolates
+   to the schematic's with no wiring. About 0.06 degree of the constant's
+   0.15 degree scales with the wiring in the same way. The rest does not,
+   and its source was not traced.
+
+LO port on the extraction
+   The bottom plates of the coupling capacitors put 26 fF to the
+   substrate on each of lo_in_p and lo_in_n. ``lo_iq`` at fast reads
+   10.29 dB of return loss on the extraction against 10.64 dB with the
+   schematic (``signoff sim`` runs, the schematic one in a *scratch*
+   configuration), and 81.8 mV at the first stage against 91.7 mV.
 
 Logic flow
 ----------

@@ -397,11 +397,15 @@ are recorded in the design notes and in ``doc/crossings.rst``.
        the netlist's orientation only the Q outputs of the split carry
        it, which the schematic cannot show.
      - blocks iq_phase_error at slow on the drawn LO buffer
-     - Open. The LO buffer is still a schematic. When it is drawn, the Q
-       series capacitors are turned or the I outputs get an equal dummy
-       plate, and the i, q, ib and qb node capacitances are matched within
-       0.2 fF.
-     - the drawn LO buffer's own run, not built yet
+     - The Q series capacitors are turned, top plate on the Q output, so
+       each split output carries one top plate. The drawn split is
+       mirrored about the block's axis, resistor facing resistor and
+       capacitor facing capacitor, and ``signoff/lo_buffer_iq.toml``
+       judges the node capacitances in two rows of 0.2 fF.
+     - ``signoff run signoff/lo_buffer_iq.toml``: i and q 8.6087 and
+       8.7083 fF (p and n), ib and qb 7.6115 and 7.5958 fF, equal in I
+       and Q; ``lo_phase`` 0.438, 0.710 and 0.453 degree on the
+       extraction. ``iq_phases`` at slow on the extraction: 0.503 degree.
    * - 24
      - Sweeping the harmonic's phase finely at every corner would cost
        about 20 CPU-minutes.

@@ -258,16 +258,19 @@ conversion, a 0 dBm burst and power-down), at the typical corner:
 
 The second is what CI runs. It installs what the tests use, checks for the
 tools, prints `signoff/pending`, and calls `make test`, which runs the unit
-tests and the whole sign-off of both configurations,
+tests and the whole sign-off of three configurations,
 `signoff/gilbert_core.toml` (the drawn core alone: DRC, LVS, extraction and
-`core_gain`) and `signoff/mixer.toml` (the macro):
+`core_gain`), `signoff/lo_buffer_iq.toml` (the pair's drawn LO buffer
+alone: DRC, LVS, extraction, the I/Q phase at its followers and the
+capacitance of its split's I and Q nodes) and `signoff/mixer.toml` (the
+macro):
 
     bash .ci/run
 
-Other targets are `make layout` (GDS, Magic's extraction and the merged
-netlist into `build/`), `make model` (the model's OSDI file), `make flow`
+Other targets are `make layout` (the drawn blocks' GDS, Magic's
+extractions and the merged netlists into `build/`), `make model` (the model's OSDI file), `make flow`
 (the sequencer through the OpenROAD flow into `build/flow`), `make images`
-(the picture of the drawn core), `make plots` (the datasheet's curves from
+(the pictures of the drawn blocks), `make plots` (the datasheet's curves from
 the last sign-off run), `make crossings` (the block benches and the pair's
 `iq_phases`, `lo_iq` and `iq_bias` at the crossings of the specification's
 ranges, outside CI), `make pair_corners` (the whole pair at slow and fast and
@@ -371,7 +374,7 @@ the design notes). Every other figure of the two runs is the same.
 | `flow/` | the OpenROAD flow script of the sequencer, its configuration and constraints |
 | `benches/` | ngspice testbenches |
 | `measure/` | post-processing of the benches and the command benches (model, flow, sequencer, drift), in Python |
-| `layout/` | the script that draws the Gilbert core, the finger merge of its extraction, our own rule checks and the picture script |
+| `layout/` | the scripts that draw the Gilbert core and the pair's LO buffer, the finger merge of their extractions, our own rule checks, the LO buffer's node capacitance and the picture script |
 | `crossings/` | the corners and configurations of `make crossings` |
 | `sweeps/` | the configurations of `make two_tone` and `make pair_corners` and the script of `make decomposition` |
 | `signoff/` | the sign-off configurations, the macro's circuit and the pair's whole-circuit bench that they share with `make pair_corners` (`mixer.circuit.toml`), the specification's limits and the pending list |
