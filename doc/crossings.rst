@@ -47,7 +47,9 @@ The reasons for each choice:
 Results
 -------
 
-All four crossings meet every row that applies to them. The figures below
+All four crossings met every row that applies to them until the pair's LO
+buffer was drawn. On its extraction the gain imbalance with -3 dBm of LO
+misses its 0.1 dB row at ff_passives_wcs (see Failures). The figures below
 are from one run of the whole target, started at 22:23 UTC on 2026-12-25 on
 the cells, benches and layout of commit d81c732, whose core has its RF pair
 in four unit devices a side. It took 15 minutes of wall time and
@@ -108,6 +110,31 @@ iq_bias.started                   1             1           1                1
 iq_bias.pm_deg                    180           180         180              180
 ================================  ============  ==========  ===============  ===============
 
+The pair's LO buffer is now drawn, and every pair bench simulates its
+merged extraction. ``iq_phases`` and ``lo_iq`` were rerun at the crossings
+on the cells of commit 0f73efd (``signoff sim crossings/crossings.toml
+iq_phases lo_iq`` into ``build/crossings/pair_lo``, four jobs, about
+7 minutes). ``iq_bias`` holds no LO buffer and was not rerun.
+
+================================  ============  ==========  ===============  ===============
+Figure                            ss_cold_high  ff_hot_low  ss_passives_bcs  ff_passives_wcs
+================================  ============  ==========  ===============  ===============
+iq_phases.imbalance_db            0.012         0.026       0.007            0.055
+iq_phases.phase_error_deg         0.50          0.72        0.87             0.42
+same, -3 dBm LO: imbalance_db     0.025         0.052       0.019            0.113 (missed)
+same, -3 dBm LO: phase_error_deg  0.40          0.65        0.67             0.36
+lo_iq.return_loss_db              11.04         10.29       10.27            11.05
+lo_iq.first_stage_input_v         0.057         0.082       0.080            0.058
+lo_iq.quad_drive_vt               15.4          10.9        17.4             9.1
+lo_iq.amplitude_ratio_db          0.14          -0.20       -0.06            0.50
+lo_iq.idda_ma                     3.86          5.08        5.07             3.88
+lo_iq.vce_max_v                   1.166         1.067       1.199            1.032
+================================  ============  ==========  ===============  ===============
+
+The phase error at ss_passives_bcs fell from 0.9994 to 0.87 degree, as at
+slow (see the design notes). The return loss at ss_passives_bcs and
+ff_hot_low fell to 10.27 and 10.29 dB, against the 10 dB row.
+
 Against the earlier run on the core with one RF device a side (17:36 and
 18:31 UTC the same day, commit d7e5114 and the pair's final cells), the
 gains moved by at most 0.03 dB, and the I/Q imbalance and phase error are
@@ -133,6 +160,16 @@ rises with it. The active-current row judges the typical corner only.
 
 Failures
 --------
+
+On the drawn LO buffer (the run above), the I/Q gain imbalance with
+-3 dBm of LO reads 0.113 dB at ff_passives_wcs, over the pair's 0.1 dB
+row, against 0.082 dB with the schematic LO buffer. At 0 dBm that
+crossing drives the quads with the least LO of the four (9.1 V_T) and
+leaves the I and Q follower outputs furthest apart (0.50 dB), and the
+extraction takes the first stage's input there from 66 to 58 mV. With
+3 dB less LO the limiters switch less fully still, which is the likely
+cause; it was not traced further. The row is listed in
+``signoff/pending`` under the crossings' key and is not mended yet.
 
 The first run of ``iq_core`` at the crossings, at 18:26 UTC on the pair's
 first LO buffer, read an I/Q gain imbalance of 0.120 dB at ff_passives_wcs,

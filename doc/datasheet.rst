@@ -192,7 +192,7 @@ source column says whether it comes from the extracted layout of the
 Gilbert core (inside the schematics of the other blocks), from the
 schematic, from the Verilog-A model or from the routed sequencer, and names
 the bench that made it. Unless a figure says otherwise, it comes from the
-CI run of ``.ci/run`` at commit ebce274 on a clean clone (every single-mixer figure equals that of the CI run at d54f889). The RF and LO are driven from
+CI run of ``.ci/run`` at commit 0f73efd on a clean clone (every single-mixer figure equals that of the CI run at d54f889). The RF and LO are driven from
 100 ohm differential sources, the LO at 2.42 GHz and 0 dBm, the RF at
 2.44 GHz and -30 dBm, into the rated IF load. Limits are the
 specification's. A dash means the figure was not taken at that corner.
@@ -510,21 +510,22 @@ three times the low-pass branch's share of a third harmonic. The pair is
 characterised with the LO's third harmonic at -30 dBc at the pins. The
 nominal imbalance and phase error are the worst over the harmonic's phase,
 from runs at 0, 120 and 240 degrees, and the mismatch samples take it at
-330 degrees. The low-pass ahead of the split brings it to -39.1 dBc at tt
+330 degrees. The low-pass ahead of the split brings it to -39.4 dBc at tt
 (``lo_iq``). The LO at the pins must therefore be a sine with its third
 harmonic at -30 dBc or less. A square or trapezoid LO gives tens of
 degrees of error. The LO input's return loss against 100 ohm is at least
-10.6 dB at 2.42 GHz, and the pair keeps its balance with the LO 3 dB
+10.2 dB at 2.42 GHz, and the pair keeps its balance with the LO 3 dB
 down (-3 dBm).
 
 Characteristics
 ~~~~~~~~~~~~~~~
 
-Figures are simulations of the extracted Gilbert cores inside the
-schematics of the other blocks, LO buffer included. The tt column comes
-from the CI run named above. ``iq_wake`` at slow and fast and
-``iq_powerdown`` run outside CI, in ``make pair_corners`` (``signoff sim``
-on the cells of commit 91ac5e8), to keep CI within its CPU budget; the
+Figures are simulations of two drawn blocks, the extracted Gilbert cores
+and the extracted LO buffer, inside the schematics of the other blocks.
+The tt column comes from the CI run named above. ``iq_wake`` at slow and
+fast and ``iq_powerdown`` run outside CI, in ``make pair_corners``
+(``signoff sim`` on the cells of commit e6918c2), to keep CI within its
+CPU budget; the
 other slow and fast figures come from the CI run. ``iq_phases`` runs the
 pair's signal path from its operating point three times, with the LO's
 third harmonic (-30 dBc) at 0, 120 and 240 degrees, and the rows take the
@@ -545,63 +546,63 @@ rows in ``signoff/mixer.toml`` and ``sweeps/pair_corners.toml``.
      - Limit
      - Source and run
    * - Conversion gain, I and Q
-     - 15.20, 15.14 dB
-     - 15.32, 15.30 dB
-     - 15.06, 14.99 dB
+     - 15.16, 15.14 dB
+     - 15.31, 15.27 dB
+     - 15.03, 14.98 dB
      - at least 10 dB
      - ``iq_wake``; slow and fast in ``make pair_corners``
    * - Gain imbalance, nominal devices, worst over the harmonic's phase
-     - 0.0024 dB
-     - 0.0059 dB
-     - 0.0225 dB
+     - 0.0038 dB
+     - 0.0126 dB
+     - 0.0250 dB
      - at most 0.1 dB
      - ``iq_phases``
    * - Phase error from 90 degrees, the same
-     - 0.60 deg
-     - 0.71 deg
-     - 0.78 deg
+     - 0.50 deg
+     - 0.50 deg
+     - 0.72 deg
      - at most 1 deg
      - ``iq_phases``
    * - Image rejection from the two above
-     - 45.5 dB
-     - 44.1 dB
-     - 43.2 dB
+     - 47.2 dB
+     - 47.0 dB
+     - 43.8 dB
      -
      - calculated
    * - Gain imbalance with -3 dBm of LO, nominal devices
-     - 0.0043 dB
-     - 0.0193 dB
-     - 0.0428 dB
+     - 0.0073 dB
+     - 0.0260 dB
+     - 0.0492 dB
      - at most 0.1 dB
      - ``iq_phases`` at -3 dBm
    * - Phase error with -3 dBm of LO, nominal devices
-     - 0.58 deg
-     - 0.52 deg
-     - 0.72 deg
+     - 0.48 deg
+     - 0.40 deg
+     - 0.65 deg
      - at most 1 deg
      - ``iq_phases`` at -3 dBm
    * - Gain imbalance over mismatch, worst sample
-     - 0.152 dB, sample 10
-     - 0.132 dB, sample 5
-     - 0.168 dB, sample 5
+     - 0.169 dB, sample 10
+     - 0.117 dB, sample 2
+     - 0.116 dB, sample 3
      - at most 0.3 dB in every sample
      - ``iq_core``, 10 samples at tt and 5 at slow and fast
    * - Phase error over mismatch, worst sample
-     - 0.98 deg, sample 4
-     - 1.52 deg, sample 4
-     - 0.80 deg, sample 3
+     - 1.39 deg, sample 8
+     - 1.36 deg, sample 2
+     - 1.00 deg, sample 4
      - at most 2 deg in every sample
      - ``iq_core``, the same samples
    * - Image rejection over mismatch, lowest sample
-     - 39.6 dB, sample 5
-     - 36.8 dB, sample 4
-     - 39.8 dB, sample 3
+     - 36.2 dB, sample 8
+     - 37.3 dB, sample 2
+     - 39.9 dB, sample 3
      -
      - calculated for each sample
    * - LO input return loss against 100 ohm, 2.42 GHz
-     - 11.12 dB
-     - 11.42 dB
-     - 10.64 dB
+     - 10.75 dB
+     - 11.04 dB
+     - 10.29 dB
      - at least 10 dB
      - ``lo_iq``
    * - Residual offset after calibration, larger channel
@@ -629,9 +630,9 @@ rows in ``signoff/mixer.toml`` and ``sweeps/pair_corners.toml``.
      - at most 2 uA at fast
      - ``iq_powerdown`` in ``make pair_corners``
    * - Largest npn13G2 Vce over the whole run
-     - 1.114 V
-     - 1.285 V
-     - 1.076 V
+     - 1.139 V
+     - 1.284 V
+     - 1.077 V
      - at most 1.5 V
      - ``iq_wake``; slow and fast in ``make pair_corners``
 
@@ -644,14 +645,15 @@ because every bias current rises with the supply's corner and the
 temperature. Of the pair's current, the LO buffer draws 4.39, 3.74 and
 5.21 mA at tt, slow and fast (``lo_iq``). The slow Vce peak is on a quad of the I core in the
 0 dBm burst, as in the single mixer. In the supply ramp the pair's largest
-Vce is 1.114 V at tt and 1.252 V at slow, on the first CML stage of the LO
+Vce is 1.139 V at tt and 1.275 V at slow, on the first CML stage of the LO
 buffer. The whole-pair run steps at 20 ps, which reads the IF phase up to
 about a degree off, so its phase figures are not quoted.
 
 The worst mismatch samples are these (``iq_core``, CI run named above).
 The kit draws each npn13G2 instance's area on its own, and the
 decomposition in the design notes (``make decomposition`` at tt, ten
-samples, on the cells of commit 0f660fe) finds that the RF pairs set most
+samples, on the cells of commit 0f660fe, with the LO buffer as a
+schematic) finds that the RF pairs set most
 of the imbalance (0.082 dB rms with mismatch on them alone) and the two
 CML stages of each channel most of the phase spread (0.41 and
 0.52 degree rms).
@@ -665,53 +667,44 @@ CML stages of each channel most of the phase spread (0.41 and
      - Image rejection
      - Worst in
    * - tt, sample 10
-     - +0.152 dB
-     - -0.62 deg
-     - 39.7 dB
+     - +0.169 dB
+     - -0.83 deg
+     - 38.3 dB
      - imbalance
-   * - tt, sample 4
-     - +0.093 dB
-     - -0.98 deg
-     - 39.9 dB
-     - phase
-   * - tt, sample 5
-     - +0.144 dB
-     - -0.73 deg
-     - 39.6 dB
-     - image rejection
-   * - slow, sample 5
-     - +0.132 dB
-     - -1.23 deg
-     - 37.6 dB
-     - imbalance
-   * - slow, sample 4
-     - +0.099 dB
-     - -1.52 deg
-     - 36.8 dB
+   * - tt, sample 8
+     - -0.166 dB
+     - -1.39 deg
+     - 36.2 dB
      - phase and image rejection
-   * - fast, sample 5
-     - +0.168 dB
-     - -0.14 deg
-     - 40.2 dB
-     - imbalance
+   * - slow, sample 2
+     - -0.117 dB
+     - -1.36 deg
+     - 37.3 dB
+     - imbalance, phase and image rejection
    * - fast, sample 3
-     - +0.131 dB
-     - +0.80 deg
-     - 39.8 dB
-     - phase and image rejection
+     - +0.116 dB
+     - +0.87 deg
+     - 39.9 dB
+     - imbalance and image rejection
+   * - fast, sample 4
+     - +0.077 dB
+     - +1.00 deg
+     - 40.2 dB
+     - phase
 
 Every sample meets the rows of 0.3 dB and 2 degrees, and the aim of
-0.2 dB. The aim of 1 degree is missed at slow by samples 4, 5 and 1
-(1.52, 1.23 and 1.09 degree); the design notes say what a quadrature trim
-would need to reach it. The phase deviation is the sample's phase less
-90 degrees, with the LO harmonic at 330 degrees in every sample.
+0.2 dB. The aim of 1 degree is missed by sample 8 at tt (1.39 degree),
+sample 2 at slow (1.36 degree) and sample 4 at fast (1.005 degree); the
+design notes say what a quadrature trim would need to reach it. The phase
+deviation is the sample's phase less 90 degrees, with the LO harmonic at
+330 degrees in every sample.
 
 .. figure:: img/iq_outputs.png
    :width: 80%
 
    I and Q IF outputs of ``iq_wake`` at tt over its gain window, with
-   -30 dBm at 2.44 GHz (extracted cores), averaged over one LO period. Q
-   leads I by 90 degrees.
+   -30 dBm at 2.44 GHz (extracted cores and LO buffer, CI run at 0f73efd),
+   averaged over one LO period. Q leads I by 90 degrees.
 
 Layout
 ------

@@ -817,8 +817,8 @@ Mirror without a crossing
    lobi_p is lobq_n. The script names the Q nets that way, so no wire
    crosses and every I node has a Q twin of the same shape. A twin pair
    such as lobi_p and lobq_n then sits on opposite sides of the two
-   differential outputs (16.3 fF against 15.2 fF on the other side), which
-   delays both channels by the same half of that difference.
+   differential outputs (16.3 fF against 15.2 fF on the other side), so
+   each channel has one output of each kind and both see the same loads.
 
 Capacitor plates at the split
    A cap_cmim's bottom plate (its second pin, on Metal5) carries about
@@ -939,10 +939,38 @@ Schematic against extraction
 
 LO port on the extraction
    The bottom plates of the coupling capacitors put 26 fF to the
-   substrate on each of lo_in_p and lo_in_n. ``lo_iq`` at fast reads
-   10.29 dB of return loss on the extraction against 10.64 dB with the
-   schematic (``signoff sim`` runs, the schematic one in a *scratch*
-   configuration), and 81.8 mV at the first stage against 91.7 mV.
+   substrate on each of lo_in_p and lo_in_n, and the split nodes carry 25
+   to 29 fF. ``lo_iq`` at fast reads 10.29 dB of return loss on the
+   extraction against 10.64 dB with the schematic (``signoff sim`` runs,
+   the schematic one in a *scratch* configuration). In the CI run at
+   0f73efd the return loss is 10.75, 11.04 and 10.29 dB (tt, slow, fast),
+   and the first CML stage sees 75.4, 57.4 and 81.8 mV against 86.0, 65.5
+   and 91.7 mV on the schematic, so the 70 mV aim of finding 21 is missed
+   by more at slow. The mismatch rows still hold with 0.169 dB at worst.
+
+Mismatch samples on the extraction
+   The merged extraction lists the LO buffer's devices in another order
+   than the schematic, so each sample draws other numbers for them, and
+   sample numbers do not correspond to the runs before the LO buffer was
+   drawn. In the CI run at 0f73efd the worst phase errors are 1.39 degree
+   at tt (sample 8), 1.36 degree at slow (sample 2) and 1.005 degree at
+   fast (sample 4), so the 1 degree aim is now missed at every corner,
+   while the rows allow 2 degrees. The rms of the ten tt samples is
+   0.72 degree against 0.59 degree in the decomposition run on the
+   schematic, which ten samples cannot tell apart from a draw. A
+   ``signoff sim`` run of ``iq_core`` at slow with ten samples, five more
+   than the row takes, reached 1.77 degree in sample 8.
+
+   The mismatch samples run with the LO harmonic at 330 degrees, which is
+   no longer an extreme of the nominal fit on the extraction. The fits of
+   ``iq_phases`` in that CI run read -0.08, -0.36 and +0.32 degree there
+   (tt, slow, fast), against extremes of +0.50 and -0.47, +0.30 and
+   -0.50, and +0.72 and -0.49 degree. If the harmonic adds the same
+   sinusoid in every sample, which was not run, the worst samples would
+   read about 1.79 degree at tt (sample 8), 1.51 degree at slow
+   (sample 2) and 1.41 degree at fast (sample 4) at their worst harmonic
+   phase, under the rows' 2 degrees. No row takes mismatch and the
+   harmonic's worst phase at once.
 
 Logic flow
 ----------

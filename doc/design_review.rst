@@ -405,7 +405,9 @@ are recorded in the design notes and in ``doc/crossings.rst``.
      - ``signoff run signoff/lo_buffer_iq.toml``: i and q 8.6087 and
        8.7083 fF (p and n), ib and qb 7.6115 and 7.5958 fF, equal in I
        and Q; ``lo_phase`` 0.438, 0.710 and 0.453 degree on the
-       extraction. ``iq_phases`` at slow on the extraction: 0.503 degree.
+       extraction. CI at 0f73efd, with every pair bench on the
+       extraction: ``iq_phases`` 0.499, 0.503 and 0.723 degree, mismatch
+       samples at most 1.39 degree.
    * - 24
      - Sweeping the harmonic's phase finely at every corner would cost
        about 20 CPU-minutes.
@@ -421,3 +423,7 @@ are recorded in the design notes and in ``doc/crossings.rst``.
        phases in one deck. CI took 2140 s and 164 CPU-minutes.
        ``make pair_corners`` on the cells of 91ac5e8: every row met,
        ``iq_wake`` 1132 and 1057 s at slow and fast, ``iq_powerdown`` 471 s.
+       With the drawn LO buffer, CI at 0f73efd took 2334 s and
+       189 CPU-minutes (``iq_phases`` 103 to 215 s a run), and
+       ``make pair_corners`` on the cells of e6918c2 met every row
+       (992 and 884 s, 479 s).

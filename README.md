@@ -54,16 +54,19 @@ Every whole-circuit figure below is from the extracted layout of the
 Gilbert core (Magic's capacitance extraction with the fingers merged) inside
 the schematics of the other blocks, simulated in ngspice 45 with the kit
 models, junction areas and estimated wire loads between the blocks. The
+pair's figures come from two drawn blocks, the cores and its LO buffer
+`lo_buffer_iq`, both extracted and merged the same way. The
 iip3 and model_gain rows come from the Verilog-A model, whose parameters the
 `model` bench takes from block runs at the same corner. "CI" is the run of
-`.ci/run` on a clean clone at commit ebce274 on 2026-12-26, with an empty
-HOME. It ended SIGNOFF PASS for both `signoff/gilbert_core.toml` and
-`signoff/mixer.toml` (45 of 45 items), caught every planted fault (one in
-the core's configuration, five in the macro's), and ran with the pending
-list empty. Every figure of the single mixer in it equals that
-of the CI run at d54f889, whose single-mixer cells it shares. signoff's own tables
-say "met on the schematic" for the macro rows, because every block except
-the core has no layout. The active current at slow and fast, and the Vce of
+`.ci/run` on a clean clone at commit 0f73efd on 2026-12-26, with an empty
+HOME. It ended SIGNOFF PASS for `signoff/gilbert_core.toml`,
+`signoff/lo_buffer_iq.toml` and `signoff/mixer.toml` (45 of 45 items),
+caught every planted fault (one in each drawn block's configuration, five
+in the macro's), and ran with the pending list empty. Every figure of the
+single mixer in it equals that of the CI run at d54f889, whose
+single-mixer cells it shares. signoff's own tables say "met on the
+schematic" for the macro rows, because some blocks in every run have no
+layout. The active current at slow and fast, and the Vce of
 each phase, are figures of the same `wake` runs that the rows do not judge.
 The limits are the specification's. A dash means the row does not ask for
 that corner.
@@ -99,36 +102,41 @@ that corner.
 | shutdown_order (own row) | at most 0 | 0 | - | - | RTL (Icarus) |
 
 The quadrature pair's rows are the project's own, in `signoff/mixer.toml`
-beside the specification's, and in `sweeps/pair_corners.toml` for the
-whole pair at slow and fast. Gain imbalance and phase error come from
+beside the specification's, in `sweeps/pair_corners.toml` for the
+whole pair at slow and fast, and in `signoff/lo_buffer_iq.toml` for the
+drawn LO buffer alone. Gain imbalance and phase error come from
 `iq_phases`, the pair's signal path from its operating point with the LO's
 third harmonic at -30 dBc at 0, 120 and 240 degrees, read at the exact
 worst over that phase; the mismatch rows come from `iq_core`, the same
 circuit once in each sample. The whole-pair rows come from `iq_wake`, the
 LO port's return loss from `lo_iq` and the mirror wires' start-up from
 `iq_bias`. The tt column, and every figure of `iq_phases`, `iq_core`,
-`lo_iq` and `iq_bias`, is from the CI run; `iq_wake` at slow and fast and
-`iq_powerdown` are from `make pair_corners` (`signoff sim` on the cells of
-91ac5e8, see Run time), marked "pc".
+`lo_iq`, `iq_bias` and the LO buffer's own rows, is from the CI run;
+`iq_wake` at slow and fast and `iq_powerdown` are from `make pair_corners`
+(`signoff sim` on the cells of e6918c2, see Run time), marked "pc". Every
+pair figure except the bias rows comes from two drawn blocks, the
+extracted cores and the extracted LO buffer.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
-| iq_function: the pair wakes, calibrates both channels and converts | at least 1 | 1 | 1 (pc) | 1 (pc) | extracted cores |
-| iq_gain, the smaller channel | at least 10 dB | 15.14 dB | 15.30 dB (pc) | 14.99 dB (pc) | extracted cores |
-| iq_gain_imbalance, nominal devices, worst over the harmonic's phase | at most 0.1 dB | 0.0024 dB | 0.0059 dB | 0.0225 dB | extracted cores |
-| iq_phase_error, the same | at most 1 deg | 0.60 deg | 0.71 deg | 0.78 deg | extracted cores |
-| iq_gain_imbalance_weak_lo, -3 dBm of LO (own row) | at most 0.1 dB | 0.0043 dB | 0.0193 dB | 0.0428 dB | extracted cores |
-| iq_phase_error_weak_lo, -3 dBm of LO (own row) | at most 1 deg | 0.58 deg | 0.52 deg | 0.72 deg | extracted cores |
-| iq_gain_imbalance_mismatch and _corners, 10 samples at tt, 5 at slow and fast | at most 0.3 dB | worst 0.152 dB (sample 10) | worst 0.132 dB (sample 5) | worst 0.168 dB (sample 5) | extracted cores |
-| iq_phase_error_mismatch and _corners, the same samples | at most 2 deg | worst 0.98 deg (sample 4) | worst 1.52 deg (sample 4) | worst 0.80 deg (sample 3) | extracted cores |
-| lo_return_loss, against 100 ohm at 2.42 GHz (own row) | at least 10 dB | 11.12 dB | 11.42 dB | 10.64 dB | schematic LO buffer |
+| iq_function: the pair wakes, calibrates both channels and converts | at least 1 | 1 | 1 (pc) | 1 (pc) | extracted cores and LO buffer |
+| iq_gain, the smaller channel | at least 10 dB | 15.14 dB | 15.27 dB (pc) | 14.98 dB (pc) | extracted cores and LO buffer |
+| iq_gain_imbalance, nominal devices, worst over the harmonic's phase | at most 0.1 dB | 0.0038 dB | 0.0126 dB | 0.0250 dB | extracted cores and LO buffer |
+| iq_phase_error, the same | at most 1 deg | 0.50 deg | 0.50 deg | 0.72 deg | extracted cores and LO buffer |
+| iq_gain_imbalance_weak_lo, -3 dBm of LO (own row) | at most 0.1 dB | 0.0073 dB | 0.0260 dB | 0.0492 dB | extracted cores and LO buffer |
+| iq_phase_error_weak_lo, -3 dBm of LO (own row) | at most 1 deg | 0.48 deg | 0.40 deg | 0.65 deg | extracted cores and LO buffer |
+| iq_gain_imbalance_mismatch and _corners, 10 samples at tt, 5 at slow and fast | at most 0.3 dB | worst 0.169 dB (sample 10) | worst 0.117 dB (sample 2) | worst 0.116 dB (sample 3) | extracted cores and LO buffer |
+| iq_phase_error_mismatch and _corners, the same samples | at most 2 deg | worst 1.39 deg (sample 8) | worst 1.36 deg (sample 2) | worst 1.00 deg (sample 4) | extracted cores and LO buffer |
+| lo_return_loss, against 100 ohm at 2.42 GHz (own row) | at least 10 dB | 10.75 dB | 11.04 dB | 10.29 dB | extracted cores and LO buffer |
+| lo_quadrature, I/Q phase at the LO buffer's followers, worst over the harmonic's phase (own row) | at most 1 deg | 0.44 deg | 0.71 deg | 0.45 deg | extracted LO buffer alone |
+| split_output_balance and stage_input_balance, extracted capacitance of I against Q (own rows) | at most 0.2 fF | 0 fF | - | - | drawn LO buffer |
 | iq_bias_startup, with the mirror wires' loads (own row) | at least 1 | 1 | 1 | 1 | schematic |
 | iq_bias_stability, the same (own row) | at least 60 deg | 180 deg | 180 deg | 180 deg | schematic |
-| iq_offset, the larger channel | at most 8 mV | 0.79 mV | 0.72 mV (pc) | 0.86 mV (pc) | extracted cores |
-| iq_ready_time | at most 1000 ns | 749.5 ns | 749.6 ns (pc) | 749.4 ns (pc) | extracted cores |
-| iq_active_current | at most 15 mA | 13.80 mA | 11.60 mA (pc, not judged) | 16.47 mA (pc, not judged) | extracted cores |
-| iq_powerdown_current | at most 2 uA | - | - | 0.43 uA (pc) | extracted cores |
-| iq_vce, over the whole pair run | at most 1.5 V | 1.114 V | 1.285 V (pc) | 1.076 V (pc) | extracted cores |
+| iq_offset, the larger channel | at most 8 mV | 0.79 mV | 0.72 mV (pc) | 0.86 mV (pc) | extracted cores and LO buffer |
+| iq_ready_time | at most 1000 ns | 749.5 ns | 749.6 ns (pc) | 749.4 ns (pc) | extracted cores and LO buffer |
+| iq_active_current | at most 15 mA | 13.80 mA | 11.60 mA (pc, not judged) | 16.47 mA (pc, not judged) | extracted cores and LO buffer |
+| iq_powerdown_current | at most 2 uA | - | - | 0.43 uA (pc) | extracted cores and LO buffer |
+| iq_vce, over the whole pair run | at most 1.5 V | 1.139 V | 1.284 V (pc) | 1.077 V (pc) | extracted cores and LO buffer |
 | iq_logic_bench, two channels | at most 0 | 0 | - | - | RTL (Icarus) |
 | iq_logic_reset, two channels (own addition) | at most 0 | 0 | - | - | RTL (Icarus) |
 | iq_logic_slack, routed two-channel sequencer | at least 0 ns | 0.1245 ns (hold, fast) | - | - | routed sequencer |
@@ -136,12 +144,16 @@ LO port's return loss from `lo_iq` and the mirror wires' start-up from
 
 The pair draws 16.47 mA at fast (3.6 V, 85 C), over the 15 mA that its row
 judges at tt, because every bias current rises at that corner. The
-nominal imbalance and phase error give 43.2 to 45.5 dB of image rejection at
-the corners and the mismatch samples 36.8 to 51.6 dB (see the datasheet). The
-aim of 0.2 dB over mismatch holds at every corner; the aim of 1 degree is
-missed by samples 4, 5 and 1 (1.52, 1.23 and 1.09 degree) at slow, where the rows allow 2 degrees.
-`make decomposition` at tt (on the cells of 0f660fe, ten samples) gives
-the share of each device group:
+nominal imbalance and phase error give 43.8 to 47.2 dB of image rejection at
+the corners and the mismatch samples 36.2 to 56.3 dB (see the datasheet). The
+aim of 0.2 dB over mismatch holds at every corner. The aim of 1 degree is
+missed by sample 8 at tt (1.39 degree), sample 2 at slow (1.36 degree) and
+sample 4 at fast (1.005 degree), where the rows allow 2 degrees. The
+extraction lists the LO buffer's devices in another order than its
+schematic, so every sample draws other numbers than in the runs before
+the LO buffer was drawn, and sample numbers do not correspond between the
+two. `make decomposition` at tt (on the cells of 0f660fe, with the
+schematic LO buffer, ten samples) gives the share of each device group:
 
 | Mismatch only in | Imbalance rms, before | after | Phase rms, before | after |
 |---|---|---|---|---|
@@ -163,13 +175,24 @@ kit's deck, matches its schematic in LVS and carries 222.3 fF of extracted
 wiring capacitance (CI). Each side of its RF pair is four Nx = 1 units on
 emitter resistors of their own, in one row with both sides' centroids on
 the core's axis, because the kit draws each npn13G2 instance's area on its
-own and only separate units average the draw. The planted faults were all
-caught in CI: the swapped quad collectors fail LVS, the start-up drain on
-the wrong net fails startup, the short RF-pair emitter resistors fail
-iip3, the sequencer trim left out of the reset fails logic_reset, the
-inverted search decision fails logic_bench, and the Q stage's LO inputs
-left uncrossed in `lo_buffer_iq` fail iq_phase_error (180.6 degrees at
-fast). The datasheet, `doc/datasheet.rst`, gives the
+own and only separate units average the draw.
+
+The pair's drawn LO buffer is 202.1 um by 197.8 um (39964 um2), has no DRC
+error, matches its schematic in LVS and carries 861.3 fF of extracted
+wiring capacitance (CI). Its split and its two channels are each drawn
+once and placed mirrored about the block's axis, so the split's I and Q
+outputs carry equal extracted capacitance (8.61 and 8.71 fF, p and n) and
+so do the first stages' inputs (7.61 and 7.60 fF). Our own LU.b and
+wide-metal script finds no violation in either drawn block.
+
+The planted faults were all caught in CI: the swapped quad collectors fail
+the core's LVS, the split's I and Q halves drawn on each other's side fail
+the LO buffer's LVS, the start-up drain on the wrong net fails startup,
+the short RF-pair emitter resistors fail iip3, the sequencer trim left out
+of the reset fails logic_reset, the inverted search decision fails
+logic_bench, and the Q channel of `lo_buffer_iq` copied with the I
+channel's polarity, in its layout and its schematic alike, fails
+iq_phase_error (180.3 to 180.5 degrees). The datasheet, `doc/datasheet.rst`, gives the
 characteristics, the sequence and the typical curves.
 
 The largest Vce of each phase of the `wake` run (CI) shows where the margin
@@ -192,8 +215,11 @@ The crossings of the specification's ranges are recorded in
 `doc/crossings.rst`.
 
 Rows not met or not yet measurable are listed with their reasons in
-`signoff/pending`, which CI prints. It is empty: every row of both
-configurations and of `sweeps/pair_corners.toml` is met.
+`signoff/pending`, which CI prints. Every row of the three configurations
+and of `sweeps/pair_corners.toml` is met. The list holds one row from
+`make crossings`, outside CI: with -3 dBm of LO the pair's gain imbalance
+reads 0.113 dB at the ff_passives_wcs crossing on the extracted LO buffer,
+against its 0.1 dB row (see `doc/crossings.rst`).
 
 ## Ports
 
@@ -286,34 +312,53 @@ and `DECOMPOSITION_JOBS` default to tt, 10, all and 3.
 
 ### Run time
 
-The CI run at ebce274 took 2140 s of wall time on the 8-core machine and
-9819 s of user CPU time (164 CPU-minutes, against the budget of 200 that
+The CI run at 0f73efd took 2334 s of wall time on the 8-core machine and
+11328 s of user CPU time (189 CPU-minutes, against the budget of 200 that
 lets CI land within 120 minutes on two cores), read by `/usr/bin/time`
-around `.ci/run` with nothing else running. That is 340 s over the
+around `.ci/run` with nothing else running. That is 534 s over the
 30-minute aim. The pole of the wall time is the pair's `iq_wake` run at
-tt, which started 15 minutes in, once most of the single mixer's runs had
-freed the cores, and the five planted faults after it (286 s). The CI run
-at 91ac5e8, on the same circuits before three clean-ups of the code and
-configuration (one angle-wrapping helper, a loop in the `iq_phases` deck,
-one definition of the `iq_wake` bench), took 2214 s and 10274 s
-(171 CPU-minutes) and read every figure the same.
+tt, which started 17 minutes in, once most of the single mixer's runs had
+freed the cores, and the five planted faults after it (445 s, of which
+the Q channel's polarity fault, which rebuilds the LO buffer's extraction
+and runs `iq_phases` at three corners, took 439 s). That is
+25 CPU-minutes more than the CI run at ebce274 (2140 s and
+164 CPU-minutes), which had the LO buffer as a schematic. The drawn LO
+buffer adds its extraction to every pair run, its own configuration and a
+longer row for the polarity fault, and the machine was slower too (below).
 
 Single-thread run times in that run, from the run folders' file times
 while the other runs shared the machine:
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
-| `calibrate` | 10 mismatch samples at tt | 372 to 417 |
-| `wake` | tt, slow, fast | 622, 729, 613 |
-| `wake_steps` | slow at 3.6 V | 226 |
-| `powerdown` | fast | 240 |
-| `iq_wake` | tt | 940 |
-| `iq_phases` | tt, slow, fast, each at 0 dBm and -3 dBm of LO, three harmonic phases a run | 71 to 112 |
-| `iq_core` | 10 samples at tt, 5 at slow and 5 at fast | 24 to 43 |
-| `model` | tt, slow, fast | 59 to 73 |
-| `drift` | 10 mismatch samples at tt | 52 to 58 |
-| `flow` | both widths, two threads each | 123 |
-| `lo_iq` | tt, slow, fast | 12 to 17 |
+| `calibrate` | 10 mismatch samples at tt | 394 to 453 |
+| `wake` | tt, slow, fast | 688, 796, 673 |
+| `wake_steps` | slow at 3.6 V | 237 |
+| `powerdown` | fast | 258 |
+| `iq_wake` | tt | 863 |
+| `iq_phases` | tt, slow, fast, each at 0 dBm and -3 dBm of LO, three harmonic phases a run | 103 to 215 |
+| `iq_core` | 10 samples at tt, 5 at slow and 5 at fast | 30 to 71 |
+| `model` | tt, slow, fast | 63 to 71 |
+| `drift` | 10 mismatch samples at tt | 58 to 71 |
+| `flow` | both widths, two threads each | 151 |
+| `lo_iq` | tt, slow, fast | 15 to 28 |
+
+In the CI run at ebce274 the same benches took 372 to 417, 622 to 729,
+226, 240, 940, 71 to 112, 24 to 43, 59 to 73, 52 to 58, 123 and 12 to
+17 s. The benches that did not change took 5 to 23 % longer here, so
+the machine was slower too. `iq_phases` and `iq_core` grew by more than
+that (up to 1.9 and 1.7 times), and they are runs that now simulate the
+extracted LO buffer. `make pair_corners` on the cells of e6918c2, with
+nothing else running, took 992 and 884 s for `iq_wake` at slow and fast
+side by side and 479 s for `iq_powerdown` (24 minutes of wall time and
+2356 s of user CPU time for the target), and met every row of
+`sweeps/pair_corners.toml`.
+
+The CI run at ebce274 took 2140 s and 9819 s of user time
+(164 CPU-minutes), and the one at 91ac5e8, on the same circuits before
+three clean-ups of the code and configuration (one angle-wrapping helper,
+a loop in the `iq_phases` deck, one definition of the `iq_wake` bench),
+took 2214 s and 10274 s (171 CPU-minutes) and read every figure the same.
 
 The first CI run of the matching work, at e5a4f6d, ended SIGNOFF PASS for
 both configurations but took 2663 s and 14501 s of user time
