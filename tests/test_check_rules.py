@@ -212,14 +212,19 @@ def test_empty_top_cell_fails(tmp_path):
     assert check_rules.main([str(path)]) != 0
 
 
+def command(*args):
+    """The rule script run as a command, and the figures it printed."""
+    run = subprocess.run([sys.executable, "-m", "layout.check_rules", *args],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return run, dict(re.findall(r"^(\w+) = (\d+)$", run.stdout, re.MULTILINE))
+
+
 def test_command_prints_every_figure(tmp_path):
     layout = layout_of(*tie(), (ACTIV, (25, 0, 26, 1)), *[(METAL1, box) for box in
                                                         [(0, 3, 0.4, 6), (0.6, 3, 0.8, 6)]])
     path = write(layout, tmp_path / "core.gds")
-    run = subprocess.run([sys.executable, "-m", "layout.check_rules", str(path), "top"],
-                         cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    figures = dict(re.findall(r"^(\w+) = (\d+)$", run.stdout, re.MULTILINE))
+    run, figures = command(str(path), "top")
     assert figures["lu_b_violations"] == "1"
     assert figures["m1_e_violations"] == "1"
     assert figures["m2_e_violations"] == "0"
@@ -234,10 +239,7 @@ def test_command_sums_the_figures_of_two_blocks(tmp_path):
     second = layout_of(*tie(), (METALN[0], (0, 3, 0.5, 6)), (METALN[0], (0.7, 3, 0.9, 6)))
     second.rename_cell(second.cell("top").cell_index(), "second")
     second = write(second, tmp_path / "second.gds")
-    run = subprocess.run([sys.executable, "-m", "layout.check_rules", str(first), "top", str(second)],
-                         cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    figures = dict(re.findall(r"^(\w+) = (\d+)$", run.stdout, re.MULTILINE))
+    run, figures = command(str(first), "top", str(second))
     assert figures["lu_b_violations"] == "1"
     assert figures["m1_e_violations"] == "1"
     assert figures["m2_e_violations"] == "1"
