@@ -8,7 +8,7 @@ from pathlib import Path
 from .common import IF_HZ, LO_HZ, main_guard, report, run_folder, supply
 from .convert import WINDOW, conversion, conversion_gain
 from .wake import GAIN_WINDOW_START, PHASES, run_vce, wake_figures
-from .waveform import MeasurementError, read_wrdata, tone, worst_over_phase, wrap_degrees
+from .waveform import MeasurementError, read_wrdata, tone, unwrapped, worst_over_phase, wrap_degrees
 
 CORE_COLUMNS = ["vifi", "vifq", "vrf"]
 PHASE_COLUMNS = CORE_COLUMNS + ["vlo"]
@@ -105,6 +105,11 @@ def check_drives(drives, lo_peak=None):
         raise MeasurementError(f"the LO reads {first['fundamental'] / 2:.4f} V a side, not lo_peak = {lo_peak:g} V")
 
 
+def row_lo_peak():
+    """The LO level a row's at = {lo_peak = ...} sets, which reaches a script as SIGNOFF_LO_PEAK, or None."""
+    return supply("SIGNOFF_LO_PEAK") if "SIGNOFF_LO_PEAK" in os.environ else None
+
+
 def phases_figures(records, lo_peak=None):
     """Worst imbalance and phase error over the LO harmonic's phase, with the signed value of each record."""
     window = (CORE_WINDOW_START, CORE_WINDOW)
@@ -114,9 +119,8 @@ def phases_figures(records, lo_peak=None):
     singles = {phase: quadrature(record, *window) for phase, record in records.items()}
     gain_differences = {phase: single["gain_difference_db"] for phase, single in singles.items()}
     # unwrapped about the first record, so that a channel near 180 degrees out does not fit as a sinusoid
-    first_deviation = singles[HARMONIC_PHASES_DEG[0]]["phase_deviation_deg"]
-    deviations = {phase: first_deviation + wrap_degrees(single["phase_deviation_deg"] - first_deviation)
-                  for phase, single in singles.items()}
+    deviations = unwrapped({phase: single["phase_deviation_deg"] for phase, single in singles.items()},
+                           singles[HARMONIC_PHASES_DEG[0]]["phase_deviation_deg"])
     figures = {}
     figures["imbalance_db"], figures["imbalance_worst_phase_deg"] = worst_over_phase(gain_differences)
     figures["phase_error_deg"], figures["phase_error_worst_phase_deg"] = worst_over_phase(deviations)
@@ -157,9 +161,7 @@ def core_main(folder):
 def phases_main(folder):
     records = {phase: read_wrdata(folder / f"iq_phases_{phase}.dat", PHASE_COLUMNS)
                for phase in HARMONIC_PHASES_DEG}
-    # a row's at = {lo_peak = ...} reaches this script as SIGNOFF_LO_PEAK
-    lo_peak = supply("SIGNOFF_LO_PEAK") if "SIGNOFF_LO_PEAK" in os.environ else None
-    report(phases_figures(records, lo_peak))
+    report(phases_figures(records, row_lo_peak()))
 
 
 def wake_main(folder):

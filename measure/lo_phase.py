@@ -1,11 +1,9 @@
 """I/Q phase and amplitude of the quadrature LO buffer alone, worst over the LO third harmonic's phase."""
 
-import os
-
-from .common import main_guard, report, run_folder, supply
-from .iq import HARMONIC_PHASES_DEG, check_drives, lo_drive
+from .common import main_guard, report, run_folder
+from .iq import HARMONIC_PHASES_DEG, check_drives, lo_drive, row_lo_peak
 from .lo_iq import quadrature, window
-from .waveform import read_wrdata, worst_over_phase, wrap_degrees
+from .waveform import read_wrdata, unwrapped, worst_over_phase
 
 COLUMNS = ["vlo", "lo_i", "lo_q"]
 
@@ -21,8 +19,8 @@ def phase_figures(records, lo_peak=None):
 
     singles = {phase: quadrature(record) for phase, record in records.items()}
     # unwrapped about the first record, so that an output near 180 degrees out does not fit as a sinusoid
-    first = singles[HARMONIC_PHASES_DEG[0]]["phase_error_deg"]
-    deviations = {phase: first + wrap_degrees(single["phase_error_deg"] - first) for phase, single in singles.items()}
+    deviations = unwrapped({phase: single["phase_error_deg"] for phase, single in singles.items()},
+                           singles[HARMONIC_PHASES_DEG[0]]["phase_error_deg"])
     ratios = {phase: single["amplitude_ratio_db"] for phase, single in singles.items()}
 
     figures = {}
@@ -38,9 +36,7 @@ def phase_figures(records, lo_peak=None):
 def main():
     folder = run_folder()
     records = {phase: read_wrdata(record_path(folder, phase), COLUMNS) for phase in HARMONIC_PHASES_DEG}
-    # a row's at = {lo_peak = ...} reaches this script as SIGNOFF_LO_PEAK
-    lo_peak = supply("SIGNOFF_LO_PEAK") if "SIGNOFF_LO_PEAK" in os.environ else None
-    report(phase_figures(records, lo_peak))
+    report(phase_figures(records, row_lo_peak()))
 
 
 if __name__ == "__main__":

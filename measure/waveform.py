@@ -74,6 +74,11 @@ def wrap_degrees(angle):
     return (angle + 180.0) % 360.0 - 180.0
 
 
+def unwrapped(angles, reference):
+    """Angles in degrees, each moved by whole turns to within half a turn of the reference."""
+    return {key: reference + wrap_degrees(angle - reference) for key, angle in angles.items()}
+
+
 def worst_over_phase(values):
     """Largest magnitude of c + a cos(phase) + b sin(phase) through signed values at equally spaced phases.
 
