@@ -1,9 +1,10 @@
 """Extracted capacitance of the LO split's I and Q nodes, and the mismatch between twins."""
 
 import os
-import re
 import sys
 from pathlib import Path
+
+from layout.merge_fingers import ParseError, logical_lines, number
 
 TWINS = {
     "i_q_mismatch_ff": [("i_p", "q_p"), ("i_n", "q_n")],
@@ -11,29 +12,24 @@ TWINS = {
 }
 NODES = [node for pairs in TWINS.values() for pair in pairs for node in pair]
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?f?$", re.IGNORECASE)
-
 
 class CapacitanceError(Exception):
     pass
 
 
 def farads(text, line):
-    match = NUMBER.match(text)
-    if not match:
-        raise CapacitanceError(f"cannot read the value {text!r} in {line!r}")
-    return float(match.group(1)) * SCALE[(match.group(2) or "").lower()]
+    try:
+        return number(text, line)
+    except (ParseError, ValueError):
+        raise CapacitanceError(f"cannot read the value {text!r} in {line!r}") from None
 
 
 def capacitors(text):
     """Each capacitor element of a flat netlist as (net, net, farads)."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    try:
+        lines = logical_lines(text)
+    except ParseError as error:
+        raise CapacitanceError(str(error)) from None
     found = []
     for line in lines:
         words = line.split()
