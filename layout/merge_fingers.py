@@ -160,10 +160,7 @@ def merge(devices, schematic):
         named = schematic.get((model, key[1]), [])
         if not named:
             unmatched += [device["name"] for _, _, device in members]
-        if len(named) > 1 and len(members) == len(named):
-            merged += [members_line(model, [member], entry) for member, entry in zip(members, named)]
-            continue
-        if model in CAPACITOR_MODELS and len(named) != 1:
+        if model in CAPACITOR_MODELS and len(named) != 1 and len(members) != len(named):
             merged += [members_line(model, [member], None) for member in members]
             continue
         if len(named) > 1:
