@@ -326,8 +326,15 @@ and runs `iq_phases` at three corners, took 439 s). That is
 buffer adds its extraction to every pair run, its own configuration and a
 longer row for the polarity fault, and the machine was slower too (below).
 
-Single-thread run times in that run, from the run folders' file times
-while the other runs shared the machine:
+The CI run at 54809b3, after three clean-ups of the code (one unwrapping
+helper and one reader of a row's LO level for both phase benches, the
+node-capacitance script on the finger merge's netlist parser, one branch
+fewer in the merge) and with one row of `make crossings` on the pending
+list, read every figure the same, in 2258 s of wall time and 10795 s of
+user time (180 CPU-minutes), with nothing else running.
+
+Single-thread run times in the run at 0f73efd, from the run folders' file
+times while the other runs shared the machine:
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
