@@ -219,6 +219,24 @@ Fault build
    mismatch. The fault's build remakes only the GDS, so the mismatch is
    reported by the LVS check, as it must be.
 
+Builds side by side
+   CI on dfd505c failed: the build of the planted fault
+   ``rf_emitter_resistors_short`` stopped in ``layout/gilbert_core.py``.
+   The kit's PCell library preprocesses some of its modules into files of
+   fixed names in the temporary directory (``via_stack_code_pre.py`` and
+   others) and deletes each once it is loaded, so two layout scripts that
+   start together delete each other's files, and sign-off builds the faults
+   side by side. In five *scratch* rounds of six copies of the script
+   started together, 6 of the 30 runs stopped that way, and a ``signoff run
+   signoff/mixer.toml --only faults`` on a clean clone of dfd505c stopped
+   the same way in the build of ``lo_iq_q_inputs_uncrossed``
+   (``layout/lo_buffer_iq.py``). Each script now gives the library a
+   private temporary directory; in six rounds of four copies of each
+   script, all 48 runs wrote their GDS, and KLayout's ``LayoutDiff`` found
+   both layouts equal to those of the old scripts.
+   ``tests/test_layout_scripts.py`` runs each script with every fixed name
+   in the shared directory already taken.
+
 Our own rule script
    ``layout/check_rules.py`` first found no space between two wide lines
    and none in a notch. KLayout's shielding hid the opposite edge, because
