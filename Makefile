@@ -110,10 +110,10 @@ layout: build/layout/gilbert_core.gds build/layout/lo_buffer_iq.gds
 	signoff extract -D merged_netlist= signoff/lo_buffer_iq.toml lo_buffer_iq
 	$(PYTHON_EXE) layout/merge_fingers.py lo_buffer_iq
 
-build/layout/gilbert_core.gds: layout/gilbert_core.py
+build/layout/gilbert_core.gds: layout/gilbert_core.py layout/kit_pcells.py
 	$(PYTHON_EXE) layout/gilbert_core.py
 
-build/layout/lo_buffer_iq.gds: layout/lo_buffer_iq.py
+build/layout/lo_buffer_iq.gds: layout/lo_buffer_iq.py layout/kit_pcells.py
 	$(PYTHON_EXE) layout/lo_buffer_iq.py
 
 # committed pictures of the drawn blocks, for the datasheet

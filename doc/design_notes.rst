@@ -230,12 +230,15 @@ Builds side by side
    started together, 6 of the 30 runs stopped that way, and a ``signoff run
    signoff/mixer.toml --only faults`` on a clean clone of dfd505c stopped
    the same way in the build of ``lo_iq_q_inputs_uncrossed``
-   (``layout/lo_buffer_iq.py``). Each script now gives the library a
-   private temporary directory; in six rounds of four copies of each
+   (``layout/lo_buffer_iq.py``). Each script gave the library a private
+   temporary directory in cad4532; in six rounds of four copies of each
    script, all 48 runs wrote their GDS, and KLayout's ``LayoutDiff`` found
-   both layouts equal to those of the old scripts.
-   ``tests/test_layout_scripts.py`` runs each script with every fixed name
-   in the shared directory already taken.
+   both layouts equal to those of the old scripts. Both scripts now load
+   the library through ``layout/kit_pcells.py``, which does the same in one
+   place; in four rounds of four copies of each, all 32 runs wrote their
+   GDS, and ``LayoutDiff`` found one build of each equal to the old. ``tests/test_layout_scripts.py``
+   runs each script with every fixed name in the shared directory already
+   taken.
 
 Our own rule script
    ``layout/check_rules.py`` first found no space between two wide lines

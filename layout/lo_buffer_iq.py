@@ -1,23 +1,9 @@
 """Floorplan of the quadrature LO buffer, drawn from the kit's PCells."""
 
-import os
-import sys
-import tempfile
 from pathlib import Path
 
-# The kit's PCell library writes each module it preprocesses under a fixed name in the
-# temporary directory and deletes it once loaded, so two layout scripts started together
-# (two faults' builds in sign-off) delete each other's files and one stops. A private
-# directory for this run keeps them apart; it is removed when the script ends.
-PRIVATE_TMP = tempfile.TemporaryDirectory(prefix="pcells_")
-tempfile.tempdir = PRIVATE_TMP.name
-
-PCELL_PATH = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [str(PCELL_PATH), str(PCELL_PATH / "pycell4klayout-api/source/python")]
-
-import pya  # noqa: E402,F401  the kit's PCell library registers through pya
-import sg13g2_pycell_lib  # noqa: E402,F401
-import klayout.db as db  # noqa: E402
+import kit_pcells  # noqa: F401  loads the kit's PCell library, which klayout.db then finds
+import klayout.db as db
 
 OUTPUT = Path("build/layout/lo_buffer_iq.gds")
 

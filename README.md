@@ -452,7 +452,7 @@ the design notes). Every other figure of the two runs is the same.
 | `flow/` | the OpenROAD flow script of the sequencer, its configuration and constraints |
 | `benches/` | ngspice testbenches |
 | `measure/` | post-processing of the benches and the command benches (model, flow, sequencer, drift), in Python |
-| `layout/` | the scripts that draw the Gilbert core and the pair's LO buffer, the finger merge of their extractions, our own rule checks, the LO buffer's node capacitance and the picture script |
+| `layout/` | the scripts that draw the Gilbert core and the pair's LO buffer, the module through which both load the kit's PCell library, the finger merge of their extractions, our own rule checks, the LO buffer's node capacitance and the picture script |
 | `crossings/` | the corners and configurations of `make crossings` |
 | `sweeps/` | the configurations of `make two_tone` and `make pair_corners` and the script of `make decomposition` |
 | `signoff/` | the sign-off configurations, the macro's circuit and the pair's whole-circuit bench that they share with `make pair_corners` (`mixer.circuit.toml`), the specification's limits and the pending list |
