@@ -312,26 +312,31 @@ and `DECOMPOSITION_JOBS` default to tt, 10, all and 3.
 
 ### Run time
 
-The CI run at cad4532, on this session's machine (8 cores of an AMD EPYC
-of family 23, model 1, at 1996 MHz as `/proc/cpuinfo` gives), took 4511 s
-of wall time and 22966 s of user CPU time (383 CPU-minutes), read by
+The CI run at 58fb83f, on this session's machine (8 cores of an AMD EPYC
+of family 23, model 1, at 1996 MHz as `/proc/cpuinfo` gives), took 3780 s
+of wall time and 19499 s of user CPU time (325 CPU-minutes), read by
 `/usr/bin/time` around `.ci/run` with nothing else running. It ended
-SIGNOFF PASS for all three configurations, and every row figure equals the
-run at 0f73efd. That is over the budget of 200 CPU-minutes, and on two
-cores of this machine CI would take at least 190 minutes (an estimate: 383
-CPU-minutes shared by two cores), past the 120-minute limit. The circuits
-did not change since 0f73efd, and each simulated bench of the table
-below took 1.8 to 2.3 times as long a run as there: `calibrate` 772 to 942 s a sample, `wake` 1329, 1602
-and 1425 s, `iq_wake` 1693 s, `powerdown` 593 s, `wake_steps` 475 s,
-`iq_phases` 234 to 381 s, `iq_core` 65 to 147 s and `lo_iq` 35 to 51 s
+SIGNOFF PASS for all three configurations, and every figure of the three
+reports equals that of the run at cad4532; the row figures that the docs
+quote from the run at 0f73efd read the same. That is over the budget of
+200 CPU-minutes, and on two cores of this machine CI would take at least
+162 minutes (an estimate: 325 CPU-minutes shared by two cores), past the
+120-minute limit. The circuits did not change since 0f73efd, and the
+simulated benches of the table below took about 1.6 to 1.9 times as long a
+run as there: `calibrate` 667 to 808 s a sample, `wake` 1165, 1351 and
+1253 s, `iq_wake` 1373 s, `powerdown` 484 s, `wake_steps` 400 s,
+`iq_phases` 166 to 327 s, `iq_core` 58 to 125 s and `lo_iq` 30 to 45 s
 (run folders' file times, runs sharing the machine). Here the
 whole-circuit runs of the locked rows alone, `calibrate`'s ten samples and
-`wake` at three corners, took 13214 s of single-thread run time, about 220
-CPU-minutes. A *scratch* profile (`perf`) of the first 150 ns of one
-`calibrate` run spent 84 % of ngspice's analysis time loading the matrix,
-and 52 % of its samples in the kit's PSP103 MOS model and 18 % in the
-maths library, so the budget on this machine needs faster runs of those
-benches; no such change was made or tried.
+`wake` at three corners, took 11312 s of single-thread run time, about 189
+CPU-minutes. The run at cad4532 on the same machine, one commit of the
+layout scripts earlier, took 4511 s and 22966 s (383 CPU-minutes) for the
+same figures, so the machine's speed also moved within the session. A
+*scratch* profile (`perf`) of the first 150 ns of one `calibrate` run
+spent 84 % of ngspice's analysis time loading the matrix, and 52 % of its
+samples in the kit's PSP103 MOS model and 18 % in the maths library, so
+the budget on this machine needs faster runs of those benches; no such
+change was made or tried.
 
 The CI run on dfd505c that did not land (2193 s wall and 10124 s user,
 as CI printed it) lost the build of a planted fault to two layout
