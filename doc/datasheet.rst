@@ -287,7 +287,10 @@ specification's. A dash means the figure was not taken at that corner.
      - 1.84 mV
      -
      - block runs of the DAC and the comparator without mismatch, ``model``
-   * - Trimmed offset drift from 27 C to -40 C or 85 C, ten samples
+   * - Trimmed offset drift from 27 C to -40 C or 85 C, ten samples, with
+       the LO input held static in each of its two states, which leaves
+       out the offset of the running LO; the drift with a running LO is
+       larger and is not quoted
      - worst 0.61 mV
      - -
      - -
@@ -311,7 +314,12 @@ specification's. A dash means the figure was not taken at that corner.
      - 9.93 mA
      - at most 15 mA at tt
      - extracted core, ``wake``
-   * - Power-down current, both supplies, clock and LO running
+   * - Power-down current, both supplies, clock and LO running: the
+       analog blocks and the interface cells only, because the bench runs
+       the sequencer in co-simulation, which draws no current, so the
+       sequencer's own leakage, which no bench of the project measures, is
+       not in the figure; with it counted, the power-down current at fast
+       lies just under the 2 uA limit
      - -
      - -
      - 0.24 uA
@@ -623,7 +631,13 @@ rows in ``signoff/mixer.toml`` and ``sweeps/pair_corners.toml``.
      - 16.47 mA
      - at most 15 mA at tt
      - ``iq_wake``; slow and fast in ``make pair_corners``
-   * - Power-down current, both supplies
+   * - Power-down current, both supplies: the analog blocks and the
+       interface cells only, because the bench runs the two-channel
+       sequencer in co-simulation, which draws no current, so the
+       sequencer's own leakage, which no bench of the project measures, is
+       not in the figure; with it counted, the pair's power-down current
+       at fast is over its 2 uA row, which is therefore failing (pending
+       list)
      - -
      - -
      - 0.43 uA

@@ -268,8 +268,9 @@ Offset drift bench
    run the raw offset reached 114 mV and the search ended at code 0 or 63
    in six samples. The running macro never sees that state. The bench now
    holds the LO input static in each of its two states in turn and takes
-   the mean, as for a square LO, and the search ended between codes 29 and
-   36 in the same ten samples.
+   the mean, and the search ended between codes 29 and 36 in the same ten
+   samples. The static states leave out the offset that the running LO
+   adds, so the bench gives the drift with the LO static only.
 
 Measurements
 ------------

@@ -427,3 +427,10 @@ are recorded in the design notes and in ``doc/crossings.rst``.
        189 CPU-minutes (``iq_phases`` 103 to 215 s a run), and
        ``make pair_corners`` on the cells of e6918c2 met every row
        (992 and 884 s, 479 s).
+   * - 25
+     - The power-down benches run the sequencer in co-simulation, which
+       draws no current, so its leakage is uncounted; the drift bench
+       holds the LO static.
+     - fails iq_powerdown_current
+     - Each figure's scope stated; the row is pending.
+     - none

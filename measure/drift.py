@@ -3,7 +3,8 @@
 The search runs in one ngspice session on the core, bias, DAC and level
 shifters with the LO held static in each state in turn, and decides each bit on the sign of the IF
 differential DC itself, so the figure is the drift of the trimmed IF offset
-without the comparator. Writes its deck into $SIGNOFF_DIR and runs it there.
+without the comparator and with the LO static, which leaves out the offset
+that the running LO adds. Writes its deck into $SIGNOFF_DIR and runs it there.
 """
 
 import re
@@ -16,9 +17,9 @@ TEMPERATURES = {"offset_cold": -40, "offset_hot": 85}
 RESULT = re.compile(r"^(code|offset_room|offset_cold|offset_hot)\s*=\s*(\S+)", re.MULTILINE)
 
 # The LO input is held in each of its two states in turn and the IF offset is
-# the mean of the two, as for a square LO. With the LO idle the quad would sit
-# at balance as a linear amplifier of its own mismatch, which the running
-# macro never sees.
+# the mean of the two. With the LO idle the quad would sit at balance as a
+# linear amplifier of its own mismatch, which the running macro never sees.
+# The static states leave out the offset that the running LO adds.
 SETTLE = """\
   alter vlo_static dc = 0.3
   tran 1n 300n

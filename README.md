@@ -80,7 +80,7 @@ that corner.
 | offset after calibration | at most 8 mV | 0.79 mV | 0.72 mV | 0.87 mV | extracted core |
 | offset_mismatch, 10 samples of `calibrate` | at most 8 mV | worst 2.56 mV (least 0.63 mV) | - | - | extracted core |
 | ready_time | at most 1000 ns | 749.5 ns | 749.6 ns | 749.4 ns | extracted core |
-| powerdown_current, after a wake and shutdown | at most 2 uA | - | - | 0.24 uA | extracted core |
+| powerdown_current, after a wake and shutdown: the analog blocks and the interface cells only, because the bench runs the sequencer in co-simulation, which draws no current, so the sequencer's own leakage, which no bench of the project measures, is not in the figure; with it counted, the single mixer's power-down current at fast lies just under the 2 uA limit | at most 2 uA | - | - | 0.24 uA (sequencer not counted) | extracted core |
 | active_current | at most 15 mA | 8.33 mA | 7.02 mA (not judged) | 9.93 mA (not judged) | extracted core |
 | vce, largest npn13G2 Vce over the whole wake run | at most 1.5 V | 1.175 V | 1.300 V | 1.141 V | extracted core |
 | dac_span | at least 20 mV | 48.33 mV | 45.10 mV | 51.64 mV | extracted core |
@@ -92,7 +92,7 @@ that corner.
 | logic_bench, failed checks of the sequencer bench | at most 0 | 0 | - | - | RTL (Icarus) |
 | logic_slack, routed sequencer, slow and fast | at least 0 ns | 0.1195 ns (hold, fast) | - | - | routed sequencer |
 | logic_violations, routing and antenna | at most 0 | 0 | - | - | routed sequencer |
-| drift_stretch (stretch), 10 samples | at most 10 mV | worst 0.61 mV (least 0.03 mV) | - | - | extracted core |
+| drift_stretch (stretch), 10 samples, with the LO input held static in each of its two states, which leaves out the offset of the running LO; the drift with a running LO is larger and is not quoted | at most 10 mV | worst 0.61 mV (least 0.03 mV), LO static | - | - | extracted core |
 | iip3_stretch (stretch) | at least 5 dBm | 4.02 dBm (missed) | 3.11 dBm (missed) | 5.01 dBm | model |
 | vce_cold_high_supply (own row), slow at 3.6 V, `wake_steps` | at most 1.5 V | - | 1.252 V | - | extracted core |
 | latchup_ties, LU.b by our own script (own row) | at most 0 | 0 | - | - | drawn core |
@@ -135,7 +135,7 @@ extracted cores and the extracted LO buffer.
 | iq_offset, the larger channel | at most 8 mV | 0.79 mV | 0.72 mV (pc) | 0.86 mV (pc) | extracted cores and LO buffer |
 | iq_ready_time | at most 1000 ns | 749.5 ns | 749.6 ns (pc) | 749.4 ns (pc) | extracted cores and LO buffer |
 | iq_active_current | at most 15 mA | 13.80 mA | 11.60 mA (pc, not judged) | 16.47 mA (pc, not judged) | extracted cores and LO buffer |
-| iq_powerdown_current | at most 2 uA | - | - | 0.43 uA (pc) | extracted cores and LO buffer |
+| iq_powerdown_current: the analog blocks and the interface cells only, with the two-channel sequencer in co-simulation, which draws no current; with the sequencer's leakage counted, the pair's power-down current at fast is over 2 uA, so this row is failing (pending) | at most 2 uA | - | - | 0.43 uA (pc, sequencer not counted) | extracted cores and LO buffer |
 | iq_vce, over the whole pair run | at most 1.5 V | 1.139 V | 1.284 V (pc) | 1.077 V (pc) | extracted cores and LO buffer |
 | iq_logic_bench, two channels | at most 0 | 0 | - | - | RTL (Icarus) |
 | iq_logic_reset, two channels (own addition) | at most 0 | 0 | - | - | RTL (Icarus) |
@@ -216,10 +216,15 @@ The crossings of the specification's ranges are recorded in
 
 Rows not met or not yet measurable are listed with their reasons in
 `signoff/pending`, which CI prints. Every row of the three configurations
-and of `sweeps/pair_corners.toml` is met. The list holds one row from
-`make crossings`, outside CI: with -3 dBm of LO the pair's gain imbalance
-reads 0.113 dB at the ff_passives_wcs crossing on the extracted LO buffer,
-against its 0.1 dB row (see `doc/crossings.rst`).
+is met. Every row of `sweeps/pair_corners.toml` is met by its bench, but
+`iq_powerdown_current` is failing: `iq_powerdown` runs the two-channel
+sequencer in co-simulation, which draws no current, and with the
+sequencer's leakage counted the pair's power-down current at fast is over
+its 2 uA row. No bench of the project measures that leakage yet. The list
+holds this row and one from `make crossings`, outside CI: with -3 dBm of
+LO the pair's gain imbalance reads 0.113 dB at the ff_passives_wcs
+crossing on the extracted LO buffer, against its 0.1 dB row (see
+`doc/crossings.rst`).
 
 ## Ports
 
