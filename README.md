@@ -317,6 +317,22 @@ and `DECOMPOSITION_JOBS` default to tt, 10, all and 3.
 
 ### Run time
 
+The CI run at 0ea4e79, which changed documents only, ran on a new
+session's machine (8 cores of an AMD EPYC of family 25, model 1, at about
+2445 MHz as `/proc/cpuinfo` gives) with an empty HOME and nothing else
+running. It ended SIGNOFF PASS for all three configurations (45 of 45
+items for the macro, every planted fault caught) and read every figure of
+the macro's report as the docs quote it. It took 4062 s of wall time and
+18253 s of user CPU time (304 CPU-minutes), by the `time` that `.ci/run`
+prints, so CI is still over the budget of 200 CPU-minutes here; on two
+cores of this machine it would take at least 152 minutes (an estimate:
+304 CPU-minutes shared by two cores), past the 120-minute limit. Its
+single-thread runs, from the run folders' file times while the runs
+shared the machine: `calibrate` 636 to 761 s a sample, `wake` 1085, 1297
+and 1069 s (tt, slow, fast), `iq_wake` 1693 s, `powerdown` 451 s,
+`wake_steps` 385 s, `iq_phases` 156 to 324 s, `iq_core` 39 to 117 s and
+`lo_iq` 25 to 41 s; the planted faults took 727 s at the end.
+
 The CI run at 58fb83f, on this session's machine (8 cores of an AMD EPYC
 of family 23, model 1, at 1996 MHz as `/proc/cpuinfo` gives), took 3780 s
 of wall time and 19499 s of user CPU time (325 CPU-minutes), read by
