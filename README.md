@@ -321,8 +321,9 @@ The CI run at 0ea4e79, which changed documents only, ran on a new
 session's machine (8 cores of an AMD EPYC of family 25, model 1, at about
 2445 MHz as `/proc/cpuinfo` gives) with an empty HOME and nothing else
 running. It ended SIGNOFF PASS for all three configurations (45 of 45
-items for the macro, every planted fault caught) and read every figure of
-the macro's report as the docs quote it. It took 4062 s of wall time and
+items for the macro, every planted fault caught), and each of the 47 row
+figures of the macro's report (the judged value of each row) equals the
+one the docs quote; the figures of single corners were not compared. It took 4062 s of wall time and
 18253 s of user CPU time (304 CPU-minutes), by the `time` that `.ci/run`
 prints, so CI is still over the budget of 200 CPU-minutes here; on two
 cores of this machine it would take at least 152 minutes (an estimate:
