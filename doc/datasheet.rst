@@ -316,10 +316,10 @@ specification's. A dash means the figure was not taken at that corner.
      - extracted core, ``wake``
    * - Power-down current, both supplies, clock and LO running: the
        analog blocks and the interface cells only, because the bench runs
-       the sequencer in co-simulation, which draws no current, so the
-       sequencer's own leakage, which no bench of the project measures, is
-       not in the figure; with it counted, the power-down current at fast
-       lies just under the 2 uA limit
+       the sequencer in co-simulation, which draws no current, and no
+       bench of the project measures the sequencer's own leakage; with it
+       counted, the power-down current at fast lies just under the 2 uA
+       limit
      - -
      - -
      - 0.24 uA
@@ -633,11 +633,10 @@ rows in ``signoff/mixer.toml`` and ``sweeps/pair_corners.toml``.
      - ``iq_wake``; slow and fast in ``make pair_corners``
    * - Power-down current, both supplies: the analog blocks and the
        interface cells only, because the bench runs the two-channel
-       sequencer in co-simulation, which draws no current, so the
-       sequencer's own leakage, which no bench of the project measures, is
-       not in the figure; with it counted, the pair's power-down current
-       at fast is over its 2 uA row, which is therefore failing (pending
-       list)
+       sequencer in co-simulation, which draws no current, and no bench of
+       the project measures the sequencer's own leakage; with it counted,
+       the pair's power-down current at fast is over its 2 uA row, which
+       is therefore failing (pending list)
      - -
      - -
      - 0.43 uA

@@ -19,7 +19,6 @@ RESULT = re.compile(r"^(code|offset_room|offset_cold|offset_hot)\s*=\s*(\S+)", r
 # The LO input is held in each of its two states in turn and the IF offset is
 # the mean of the two. With the LO idle the quad would sit at balance as a
 # linear amplifier of its own mismatch, which the running macro never sees.
-# The static states leave out the offset that the running LO adds.
 SETTLE = """\
   alter vlo_static dc = 0.3
   tran 1n 300n

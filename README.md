@@ -80,7 +80,7 @@ that corner.
 | offset after calibration | at most 8 mV | 0.79 mV | 0.72 mV | 0.87 mV | extracted core |
 | offset_mismatch, 10 samples of `calibrate` | at most 8 mV | worst 2.56 mV (least 0.63 mV) | - | - | extracted core |
 | ready_time | at most 1000 ns | 749.5 ns | 749.6 ns | 749.4 ns | extracted core |
-| powerdown_current, after a wake and shutdown: the analog blocks and the interface cells only, because the bench runs the sequencer in co-simulation, which draws no current, so the sequencer's own leakage, which no bench of the project measures, is not in the figure; with it counted, the single mixer's power-down current at fast lies just under the 2 uA limit | at most 2 uA | - | - | 0.24 uA (sequencer not counted) | extracted core |
+| powerdown_current, after a wake and shutdown: the analog blocks and the interface cells only, because the bench runs the sequencer in co-simulation, which draws no current, and no bench of the project measures the sequencer's own leakage; with it counted, the single mixer's power-down current at fast lies just under the 2 uA limit | at most 2 uA | - | - | 0.24 uA (sequencer not counted) | extracted core |
 | active_current | at most 15 mA | 8.33 mA | 7.02 mA (not judged) | 9.93 mA (not judged) | extracted core |
 | vce, largest npn13G2 Vce over the whole wake run | at most 1.5 V | 1.175 V | 1.300 V | 1.141 V | extracted core |
 | dac_span | at least 20 mV | 48.33 mV | 45.10 mV | 51.64 mV | extracted core |
@@ -323,9 +323,9 @@ session's machine (8 cores of an AMD EPYC of family 25, model 1, at about
 running. It ended SIGNOFF PASS for all three configurations (45 of 45
 items for the macro, every planted fault caught), and each of the 47 row
 figures of the macro's report (the judged value of each row) equals the
-one the docs quote; the figures of single corners were not compared. It took 4062 s of wall time and
-18253 s of user CPU time (304 CPU-minutes), by the `time` that `.ci/run`
-prints, so CI is still over the budget of 200 CPU-minutes here; on two
+one the docs quote; the figures of single corners were not compared. It
+took 4062 s of wall time and 18253 s of user CPU time (304 CPU-minutes),
+by the `time` that `.ci/run` prints, so CI is still over the budget of 200 CPU-minutes here; on two
 cores of this machine it would take at least 152 minutes (an estimate:
 304 CPU-minutes shared by two cores), past the 120-minute limit. Its
 single-thread runs, from the run folders' file times while the runs
